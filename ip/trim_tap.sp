@@ -1,0 +1,105 @@
+* trim_tap: 5-bit selector of one gain-string tap per side (written out by tools/gen_trim_tap.py; edit that script).
+* A binary tree of CMOS two-way muxes: level k is steered by TRIM[k]; TRIM = 0 selects tap 0 (lowest gain),
+* 31 selects tap 31 (highest gain). The selected tap drives only a buffer gate, so no signal current flows
+* through the switches and their on-resistance (tens of % over corners) cannot move the gain (architecture, Trim).
+* Ports: TP0..TP31 TN0..TN31  taps of ina_core (0.78-1.35 V over corners)
+*        OP ON                 selected taps, to the srf_buf inputs
+*        TRIM0..TRIM4          code, CMOS levels (TRIM4 is the MSB); reset code 10000
+*        VDD VSS
+* Current: none static (five inverters switch only when the code is written).
+
+* one two-way mux: S=0 passes A, S=1 passes B. Minimum devices (NMOS 0.42/0.15, PMOS 0.84/0.15): each stage
+* loads the tree with <1 fF, five in series are ~40 kOhm at most into a ~0.1 pF buffer gate (tau ~4 ns).
+.subckt trim_tap_mux2 A B Y S SB VDD VSS
+XNA A SB Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA A S  Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNB B S  Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB B SB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends trim_tap_mux2
+
+* inverter for the select complements: NMOS 0.42/0.15, PMOS 0.84/0.15 (drives 31 gate pairs, ~30 fF; static)
+.subckt trim_tap_inv A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends trim_tap_inv
+
+.subckt trim_tap TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31
++ TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29 TN30 TN31
++ OP ON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
+* select lines: S = TRIM buffered by two inverters (clean edges, pin load one gate), SB = its complement
+XIB0 TRIM0 SB0 VDD VSS trim_tap_inv
+XIS0 SB0 S0 VDD VSS trim_tap_inv
+XIB1 TRIM1 SB1 VDD VSS trim_tap_inv
+XIS1 SB1 S1 VDD VSS trim_tap_inv
+XIB2 TRIM2 SB2 VDD VSS trim_tap_inv
+XIS2 SB2 S2 VDD VSS trim_tap_inv
+XIB3 TRIM3 SB3 VDD VSS trim_tap_inv
+XIS3 SB3 S3 VDD VSS trim_tap_inv
+XIB4 TRIM4 SB4 VDD VSS trim_tap_inv
+XIS4 SB4 S4 VDD VSS trim_tap_inv
+XMP0_0 TP0 TP1 MP0_0 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_1 TP2 TP3 MP0_1 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_2 TP4 TP5 MP0_2 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_3 TP6 TP7 MP0_3 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_4 TP8 TP9 MP0_4 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_5 TP10 TP11 MP0_5 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_6 TP12 TP13 MP0_6 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_7 TP14 TP15 MP0_7 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_8 TP16 TP17 MP0_8 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_9 TP18 TP19 MP0_9 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_10 TP20 TP21 MP0_10 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_11 TP22 TP23 MP0_11 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_12 TP24 TP25 MP0_12 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_13 TP26 TP27 MP0_13 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_14 TP28 TP29 MP0_14 S0 SB0 VDD VSS trim_tap_mux2
+XMP0_15 TP30 TP31 MP0_15 S0 SB0 VDD VSS trim_tap_mux2
+XMP1_0 MP0_0 MP0_1 MP1_0 S1 SB1 VDD VSS trim_tap_mux2
+XMP1_1 MP0_2 MP0_3 MP1_1 S1 SB1 VDD VSS trim_tap_mux2
+XMP1_2 MP0_4 MP0_5 MP1_2 S1 SB1 VDD VSS trim_tap_mux2
+XMP1_3 MP0_6 MP0_7 MP1_3 S1 SB1 VDD VSS trim_tap_mux2
+XMP1_4 MP0_8 MP0_9 MP1_4 S1 SB1 VDD VSS trim_tap_mux2
+XMP1_5 MP0_10 MP0_11 MP1_5 S1 SB1 VDD VSS trim_tap_mux2
+XMP1_6 MP0_12 MP0_13 MP1_6 S1 SB1 VDD VSS trim_tap_mux2
+XMP1_7 MP0_14 MP0_15 MP1_7 S1 SB1 VDD VSS trim_tap_mux2
+XMP2_0 MP1_0 MP1_1 MP2_0 S2 SB2 VDD VSS trim_tap_mux2
+XMP2_1 MP1_2 MP1_3 MP2_1 S2 SB2 VDD VSS trim_tap_mux2
+XMP2_2 MP1_4 MP1_5 MP2_2 S2 SB2 VDD VSS trim_tap_mux2
+XMP2_3 MP1_6 MP1_7 MP2_3 S2 SB2 VDD VSS trim_tap_mux2
+XMP3_0 MP2_0 MP2_1 MP3_0 S3 SB3 VDD VSS trim_tap_mux2
+XMP3_1 MP2_2 MP2_3 MP3_1 S3 SB3 VDD VSS trim_tap_mux2
+XMP4_0 MP3_0 MP3_1 OP S4 SB4 VDD VSS trim_tap_mux2
+XMN0_0 TN0 TN1 MN0_0 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_1 TN2 TN3 MN0_1 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_2 TN4 TN5 MN0_2 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_3 TN6 TN7 MN0_3 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_4 TN8 TN9 MN0_4 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_5 TN10 TN11 MN0_5 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_6 TN12 TN13 MN0_6 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_7 TN14 TN15 MN0_7 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_8 TN16 TN17 MN0_8 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_9 TN18 TN19 MN0_9 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_10 TN20 TN21 MN0_10 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_11 TN22 TN23 MN0_11 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_12 TN24 TN25 MN0_12 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_13 TN26 TN27 MN0_13 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_14 TN28 TN29 MN0_14 S0 SB0 VDD VSS trim_tap_mux2
+XMN0_15 TN30 TN31 MN0_15 S0 SB0 VDD VSS trim_tap_mux2
+XMN1_0 MN0_0 MN0_1 MN1_0 S1 SB1 VDD VSS trim_tap_mux2
+XMN1_1 MN0_2 MN0_3 MN1_1 S1 SB1 VDD VSS trim_tap_mux2
+XMN1_2 MN0_4 MN0_5 MN1_2 S1 SB1 VDD VSS trim_tap_mux2
+XMN1_3 MN0_6 MN0_7 MN1_3 S1 SB1 VDD VSS trim_tap_mux2
+XMN1_4 MN0_8 MN0_9 MN1_4 S1 SB1 VDD VSS trim_tap_mux2
+XMN1_5 MN0_10 MN0_11 MN1_5 S1 SB1 VDD VSS trim_tap_mux2
+XMN1_6 MN0_12 MN0_13 MN1_6 S1 SB1 VDD VSS trim_tap_mux2
+XMN1_7 MN0_14 MN0_15 MN1_7 S1 SB1 VDD VSS trim_tap_mux2
+XMN2_0 MN1_0 MN1_1 MN2_0 S2 SB2 VDD VSS trim_tap_mux2
+XMN2_1 MN1_2 MN1_3 MN2_1 S2 SB2 VDD VSS trim_tap_mux2
+XMN2_2 MN1_4 MN1_5 MN2_2 S2 SB2 VDD VSS trim_tap_mux2
+XMN2_3 MN1_6 MN1_7 MN2_3 S2 SB2 VDD VSS trim_tap_mux2
+XMN3_0 MN2_0 MN2_1 MN3_0 S3 SB3 VDD VSS trim_tap_mux2
+XMN3_1 MN2_2 MN2_3 MN3_1 S3 SB3 VDD VSS trim_tap_mux2
+XMN4_0 MN3_0 MN3_1 ON S4 SB4 VDD VSS trim_tap_mux2
+* wire load estimate: ~20 fF on each output toward its buffer
+CWOP OP VSS 20f
+CWON ON VSS 20f
+.ends trim_tap
