@@ -3,9 +3,10 @@ loop_cmfb: loop gain of the core at its loop-break port pair, Middlebrook double
 * ina_core, so it survives extraction). Two .ac runs: series voltage injection (Tv = -V(A)/V(B)) and shunt current
 * injection (Ti = i_A/i_B), combined as T = (Tv Ti - 1)/(Tv + Ti + 2). PM = 180 + phase(T) at |T| = 1.
 * Figures: pm_deg, ugf_khz (unity-gain frequency), t0_db (|T| at 10 Hz).
-.param vz=0 iz=0 pol=1 vin_dm=0 vin_cm=0
+.param vos_e=0 vz=0 iz=0 pol=1 vin_dm=0 vin_cm=0
 .include "../trim/typical_code.spice"
 .include "inc/core_loads.sp"
+.include "inc/servo_off.sp"
 .control
 set num_threads=1
 alterparam vz=1

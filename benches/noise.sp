@@ -5,9 +5,10 @@ noise: input-referred noise of the core with the input chopper held, trim_tap at
 * noise at 4 kHz (vn4k_nv). ngspice has no periodic noise analysis: this is an estimate of the chopped floor from a
 * static .noise with the chopper held in phase 1 (clocked-circuit noise, folding by the SRF hold and the chopper
 * are not in it).
-.param vz=0 iz=0 pol=-1 vin_dm=1 vin_cm=0
+.param vos_e=0 vz=0 iz=0 pol=-1 vin_dm=1 vin_cm=0
 .include "../trim/typical_code.spice"
 .include "inc/core_loads.sp"
+.include "inc/servo_off.sp"
 .control
 set num_threads=1
 noise v(top,ton) vd lin 41 3k 5k

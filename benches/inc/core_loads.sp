@@ -4,14 +4,14 @@
 * The core's loop-break port pair (FPD -> FP, FND -> FN) carries Middlebrook's injection sources: a series voltage
 * source VZ (+ on the string side) and a shunt current source IZ into the string side, each split +-1/2 with
 * sign pol on the minus side (pol = -1 differential, +1 common mode). With vz = iz = 0 they are plain wires.
-* The including deck defines: .param vz iz pol trim_code, and (for the tones) vin_dm vin_cm.
+* The including deck defines: .param vz iz pol trim_code vos_e (electrode offset), and the .ac magnitudes vin_dm vin_cm.
 VDD vdd 0 {vdd}
 VBIAS vbias 0 {vdd}
 IBIAS vbias ibias {ibias}
 * electrodes: 10 kOhm each, noiseless (noise row: the IP's own noise); the noise input VD sits in series on the
 * plus side; a common-mode source VC drives both
 VC cm 0 dc {vcm} ac {vin_cm}
-VD ep cm dc 0 ac {vin_dm}
+VD ep cm dc {vos_e} ac {vin_dm}
 REP ep inp 10k noisy=0
 REN cm inn 10k noisy=0
 * held phases
@@ -49,11 +49,8 @@ XSWP dp outp srf vdd 0 srf_sw
 XSWN dn outn srf vdd 0 srf_sw
 CLP outp 0 10p
 CLN outn 0 10p
-* the servo's feedback chopper on S+/S- (its inputs open: servo_gm2 cut) and clkgen's and servo's bias pins loaded
+* the servo's feedback chopper on S+/S- (held) and the bias block; the including deck closes IOP/ION and the
+* servo and clkgen bias pins (inc/servo_off.sp, or the servo itself)
 XCHF iop ion sp sn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=2
-RIOP iop 0 1g
-RION ion 0 1g
 XBIAS ibias ibn ibp iref ibbp ibbn ibg1 ibg2 ibck vdd 0 bias
-VLG1 ibg1 0 0.6
-VLG2 ibg2 0 0.6
 VLCK ibck 0 0.6

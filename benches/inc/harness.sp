@@ -2,6 +2,9 @@
 * The deck that includes this file defines, before the .include:
 *   .param tone_dm=<peak differential input, V> tone_cm=<peak common-mode tone, V> ftone=<Hz>
 *   .param vos_e=<electrode offset, V> chop_en=<0|1> servo_en=<0|1> t_rst=<reset release, s>
+*   .param st1 st2 st3 st4 ts1 ts2 ts3: a differential staircase added to the tone: level st1 until ts1, st2 until
+*          ts2, st3 until ts3, then st4 (1 us steps; all 0 where unused)
+*   .param ac_dm=<.ac differential magnitude> ac_cm=<.ac common-mode magnitude> (0 in transient decks)
 *   .param trim_code=<0..31>   (channel decks take it from ../trim/typical_code.spice)
 * and the corner supplies {vdd}, {vcm}, {ibias}, {fclk} (given by the sign-off tool at each corner).
 *
@@ -11,10 +14,12 @@ VDD vdd 0 {vdd}
 VBIAS vbias 0 {vdd}
 IBIAS vbias ibias {ibias}
 * Electrodes: 10 kOhm each, differential tone split half and half, common-mode tone and electrode offset.
-VEP ep 0 dc {vcm+vos_e/2} sin({vcm+vos_e/2} {tone_dm/2+tone_cm} {ftone} 0 0 0)
-VEN en 0 dc {vcm-vos_e/2} sin({vcm-vos_e/2} {-tone_dm/2+tone_cm} {ftone} 0 0 0)
-REP ep inp 10k
-REN en inn 10k
+VEP ep 0 dc {vcm+vos_e/2} ac {ac_dm/2+ac_cm} sin({vcm+vos_e/2} {tone_dm/2+tone_cm} {ftone} 0 0 0)
+VEN en 0 dc {vcm-vos_e/2} ac {-ac_dm/2+ac_cm} sin({vcm-vos_e/2} {-tone_dm/2+tone_cm} {ftone} 0 0 0)
+VSTP eps ep pwl(0 {st1/2} {ts1} {st1/2} {ts1+1u} {st2/2} {ts2} {st2/2} {ts2+1u} {st3/2} {ts3} {st3/2} {ts3+1u} {st4/2})
+VSTN ens en pwl(0 {-st1/2} {ts1} {-st1/2} {ts1+1u} {-st2/2} {ts2} {-st2/2} {ts2+1u} {-st3/2} {ts3} {-st3/2} {ts3+1u} {-st4/2})
+REP eps inp 10k
+REN ens inn 10k
 * Clock: 8 kHz, 0..vdd, 20 ns edges, through 1 kOhm (the pad driver); first rising edge 20 us after reset release.
 VCLK clks 0 pulse(0 {vdd} {t_rst+20u} 20n 20n {0.5/fclk-20n} {1/fclk})
 RCLK clks clk8k 1k

@@ -1,0 +1,105 @@
+loop_servo: loop gain of the DC servo at the port between servo_gm2 and the feedback chopper, choppers held
+* Rows pm_servo (locked) and the own rows servo_corner_lo/hi (unity-gain frequency = the channel's high-pass corner,
+* design-review case: a Gm1 too strong would move the corner with no other row noticing). The static channel of
+* inc/core_loads.sp (input chopper, demodulator and feedback chopper held in phase 1, outputs tracking) with the servo
+* enabled (SEN = VDD) and C_S = 1 uF || 1 GOhm, 20 pF from each pin to ground. Middlebrook double injection at
+* IOP/ION (driver: servo_gm2's outputs IOPD/IOND; load: the feedback chopper), differential; T = (Tv Ti - 1)/(Tv+Ti+2).
+* Three electrode offsets, 0 and +-50 mV, each with the servo settled at its DC operating point (class-AB Gm2 then
+* carries up to ~5.6 uA). Figures: pm_deg (worst of the three), fu_hz_lo, fu_hz_hi (the corner's range).
+.param vos_e=0 vz=0 iz=0 pol=-1 vin_dm=0 vin_cm=0 vsz=0 isz=0
+.include "../trim/typical_code.spice"
+.include "inc/core_loads.sp"
+VSEN sen 0 {vdd}
+XG1 outp outn csp csn sen ibg1 vdd 0 servo_gm1
+CS csp csn 1u
+RCS csp csn 1g
+CPP csp 0 20p
+CPN csn 0 20p
+XG2 csp csn iopd iond sen ibg2 vdd 0 servo_gm2
+VSZP iop iopd dc 0 ac {vsz/2}
+VSZN ion iond dc 0 ac {-vsz/2}
+ISZP 0 iop dc 0 ac {isz/2}
+ISZN 0 ion dc 0 ac {-isz/2}
+.control
+set num_threads=1
+* electrode offset 0
+alterparam vos_e=0
+alterparam vsz=1
+alterparam isz=0
+reset
+ac dec 20 1m 1k
+let tv = -(v(iopd)-v(iond))/(v(iop)-v(ion))
+alterparam vsz=0
+alterparam isz=1
+reset
+ac dec 20 1m 1k
+let ia = i(vszp)-i(vszn)
+let ti = ia/(1-ia)
+let tt = (ac1.tv*ti - 1)/(ac1.tv+ti+2)
+let tm = mag(tt)
+let tph = 180/pi*cph(tt)
+meas ac fu_0 when tm=1 fall=1
+meas ac ph_0 find tph at=fu_0
+let pm_0 = 180+ph_0
+let f_0 = fu_0
+* electrode offset 50m
+alterparam vos_e=50m
+alterparam vsz=1
+alterparam isz=0
+reset
+ac dec 20 1m 1k
+let tv = -(v(iopd)-v(iond))/(v(iop)-v(ion))
+alterparam vsz=0
+alterparam isz=1
+reset
+ac dec 20 1m 1k
+let ia = i(vszp)-i(vszn)
+let ti = ia/(1-ia)
+let tt = (ac3.tv*ti - 1)/(ac3.tv+ti+2)
+let tm = mag(tt)
+let tph = 180/pi*cph(tt)
+meas ac fu_p50 when tm=1 fall=1
+meas ac ph_p50 find tph at=fu_p50
+let pm_p50 = 180+ph_p50
+let f_p50 = fu_p50
+* electrode offset -50m
+alterparam vos_e=-50m
+alterparam vsz=1
+alterparam isz=0
+reset
+ac dec 20 1m 1k
+let tv = -(v(iopd)-v(iond))/(v(iop)-v(ion))
+alterparam vsz=0
+alterparam isz=1
+reset
+ac dec 20 1m 1k
+let ia = i(vszp)-i(vszn)
+let ti = ia/(1-ia)
+let tt = (ac5.tv*ti - 1)/(ac5.tv+ti+2)
+let tm = mag(tt)
+let tph = 180/pi*cph(tt)
+meas ac fu_m50 when tm=1 fall=1
+meas ac ph_m50 find tph at=fu_m50
+let pm_m50 = 180+ph_m50
+let f_m50 = fu_m50
+* worst and range of the three (min(a,b) = (a+b-|a-b|)/2)
+let pa = ac2.pm_0
+let pb = ac4.pm_p50
+let pc = pm_m50
+let fa = ac2.f_0
+let fb = ac4.f_p50
+let fc = f_m50
+let pab = (pa+pb-abs(pa-pb))/2
+let pmw = (pab+pc-abs(pab-pc))/2
+let fab = (fa+fb-abs(fa-fb))/2
+let flo = (fab+fc-abs(fab-fc))/2
+let fabx = (fa+fb+abs(fa-fb))/2
+let fhi = (fabx+fc+abs(fabx-fc))/2
+echo "pm_deg = $&pmw"
+echo "fu_hz_lo = $&flo"
+echo "fu_hz_hi = $&fhi"
+echo "fu_hz_0 = $&fa"
+echo "fu_hz_p50 = $&fb"
+echo "fu_hz_m50 = $&fc"
+.endc
+.end

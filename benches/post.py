@@ -1,0 +1,128 @@
+"""Figures of the whole-channel transient benches, from the raw file each deck writes.
+
+Run by the sign-off tool after a deck (post = "python3 benches/post.py BENCH"); reads $SIGNOFF_DIR/BENCH.raw and
+prints "name = value" lines in the rows' units. Every figure comes from model/measure.py; a record that cannot give
+a figure (missing, truncated, too short) prints nothing and exits 1, so the row fails rather than passing.
+
+  channel     gain (signed, 40 Hz DFT of OUTP-OUTN over EPS-ENS, two whole periods from T0), gain_err_pct,
+              idd_ua (VDD current over the same whole periods), hold_pct (share of time SRF is high)
+  offset      vos_uv: |mean(OUTP-OUTN)| over 8 whole chopping periods from 1 ms, divided by the gain of 10
+  linearity   gain at +-1 mV and +-20 mV DC levels (each averaged over 4 whole chopping periods at the end of its
+              window), gain_change_pct = 100 |G20/G1 - 1|
+  cmrr_chop   cmrr_db = 20 log10(10 * A_cm_in / A_out) at 50 Hz, one whole period from 2 ms
+  servo_chop  dv_mv: mean(OUTP-OUTN) with C_S at +10 mV minus the same with C_S at 0, 4 chopping periods from 1 ms
+  startup     t_us: last time the outputs are outside their settling band (differential 1 mV, common mode 10 mV around
+              the mean of the last 100 us), sampled while the SRF switches track
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model.measure import MeasureError, period_mean, read_raw, tone, tone_gain  # noqa: E402
+
+GAIN = 10.0
+FCHOP = 4000.0
+
+
+def _rec(bench, name=None):
+    return read_raw(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name or f"{bench}.raw"))
+
+
+def _diff(d, a, b):
+    return (d[a] - d[b]).real
+
+
+def channel(d):
+    t = d["time"].real
+    t0, f = 2e-3, 40.0
+    g = tone_gain(t, _diff(d, "v(eps)", "v(ens)"), _diff(d, "v(outp)", "v(outn)"), f, t0, 2).real
+    idd = -period_mean(t, d["i(vdd)"].real, t0, 1 / f, 2)
+    srf = d["v(x1.srf)"].real
+    hold = period_mean(t, (srf > 0.5 * srf.max()).astype(float), t0, 1 / f, 2)
+    return {"gain": g, "gain_err_pct": 100 * abs(g / GAIN - 1), "idd_ua": 1e6 * idd, "hold_pct": 100 * hold}
+
+
+def offset(d):
+    t = d["time"].real
+    v = period_mean(t, _diff(d, "v(outp)", "v(outn)"), 1e-3, 1 / FCHOP, 8)
+    return {"vos_uv": 1e6 * abs(v) / GAIN, "vout_mv": 1e3 * v}
+
+
+def linearity(d):
+    t = d["time"].real
+    vo = _diff(d, "v(outp)", "v(outn)")
+    vi = _diff(d, "v(eps)", "v(ens)")
+    # windows end at 1.5, 3.0, 4.5, 6.0 ms; each is read over its last 4 chopping periods
+    ends = [1.5e-3, 3.0e-3, 4.5e-3, 6.0e-3]
+    o = [period_mean(t, vo, e - 4 / FCHOP, 1 / FCHOP, 4) for e in ends]
+    i = [period_mean(t, vi, e - 4 / FCHOP, 1 / FCHOP, 4) for e in ends]
+    if abs(i[0] - i[1]) < 1e-4 or abs(i[2] - i[3]) < 1e-3:
+        raise MeasureError("linearity: the input staircase is not +-1 mV then +-20 mV")
+    g1 = (o[0] - o[1]) / (i[0] - i[1])
+    g20 = (o[2] - o[3]) / (i[2] - i[3])
+    return {"gain_1mv": g1, "gain_20mv": g20, "gain_change_pct": 100 * abs(g20 / g1 - 1)}
+
+
+def cmrr_chop(d):
+    t = d["time"].real
+    vcm = 0.5 * (d["v(eps)"] + d["v(ens)"]).real
+    vo = _diff(d, "v(outp)", "v(outn)")
+    a_in = abs(tone(t, vcm, 50.0, 2e-3, 1))
+    a_out = abs(tone(t, vo, 50.0, 2e-3, 1))
+    if a_in < 1e-3:
+        raise MeasureError("cmrr_chop: no common-mode tone at the input")
+    a_out = max(a_out, 1e-12)
+    return {"cmrr_db": 20 * math.log10(GAIN * a_in / a_out), "vout_50hz_uv": 1e6 * a_out}
+
+
+def servo_chop(d0, d1):
+    m = []
+    for d in (d0, d1):
+        t = d["time"].real
+        m.append(period_mean(t, _diff(d, "v(outp)", "v(outn)"), 1e-3, 1 / FCHOP, 4))
+    return {"dv_mv": 1e3 * (m[1] - m[0]), "vout0_mv": 1e3 * m[0]}
+
+
+def startup(d):
+    t = d["time"].real
+    vd = _diff(d, "v(outp)", "v(outn)")
+    vc = 0.5 * (d["v(outp)"] + d["v(outn)"]).real
+    srf = d["v(x1.srf)"].real
+    vdd = d["v(vdd)"].real
+    tend = t[-1]
+    if tend < 600e-6:
+        raise MeasureError("startup: record shorter than 600 us")
+    last = t >= tend - 100e-6
+    fd, fc = vd[last].mean(), vc[last].mean()
+    track = (srf < 0.5 * vdd) & (vdd > 0.9 * vdd.max())
+    bad = track & ((np.abs(vd - fd) > 1e-3) | (np.abs(vc - fc) > 10e-3))
+    if fc < 0.5 or fc > vdd.max() - 0.3:
+        raise MeasureError(f"startup: outputs end at {fc:.3f} V common mode, not an operating point")
+    t_last = t[bad].max() if bad.any() else t[0]
+    return {"t_us": 1e6 * t_last, "vout_cm_v": fc}
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: post.py BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        if bench == "servo_chop":
+            f = servo_chop(_rec(bench, "servo_chop0.raw"), _rec(bench, "servo_chop1.raw"))
+        else:
+            f = {"channel": channel, "offset": offset, "linearity": linearity, "cmrr_chop": cmrr_chop,
+                 "startup": startup}[bench](_rec(bench))
+    except (MeasureError, KeyError) as e:
+        print(f"post {bench}: {e}", file=sys.stderr)
+        return 1
+    for k, v in f.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
