@@ -3,7 +3,7 @@ cmrr: CMRR at 50 Hz with the choppers held, whole channel
 * (outputs tracking) and the servo cut. Two .ac runs at 50 Hz through the 10 kOhm electrodes: differential 1 V and
 * common mode 1 V; cmrr_db = 20 log10(|A_dm| / |A_cm|), both read at OUTP - OUTN.
 .param tone_dm=0 tone_cm=0 ftone=40 vos_e=0 chop_en=1 servo_en=1 t_rst=1 ac_dm=0 ac_cm=0
-.param st1=0 st2=0 st3=0 st4=0 ts1=1 ts2=2 ts3=3
+.param cs_pre=0 vcs_cm=1.3 t_pre=5u st1=0 st2=0 st3=0 st4=0 ts1=1 ts2=2 ts3=3
 .include "../trim/typical_code.spice"
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"

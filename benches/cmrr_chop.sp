@@ -4,11 +4,10 @@ cmrr_chop: CMRR at 50 Hz with chopping on, whole channel, servo on with C_S pres
 * (benches/post.py cmrr_chop). The output at 50 Hz is microvolts: the figure is bounded by the transient's accuracy
 * (reltol) as much as by the circuit, and says so in the datasheet.
 .param tone_dm=0 tone_cm=50m ftone=50 vos_e=0 chop_en=1 servo_en=1 t_rst=10u ac_dm=0 ac_cm=0
-.param st1=0 st2=0 st3=0 st4=0 ts1=1 ts2=2 ts3=3
+.param cs_pre=0 vcs_cm=1.3 t_pre=5u st1=0 st2=0 st3=0 st4=0 ts1=1 ts2=2 ts3=3
 .include "../trim/typical_code.spice"
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"
-.ic v(csp)=1.3 v(csn)=1.3
 .options klu
 .save v(outp) v(outn) v(eps) v(ens)
 .control

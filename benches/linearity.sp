@@ -4,11 +4,10 @@ linearity: gain change from 1 mV to 20 mV differential, whole channel chopping, 
 * 4 chopping periods of its window; gain at 1 mV = dVout/dVin of the first pair, at 20 mV of the second pair;
 * gain_change_pct = 100 |G20/G1 - 1| (benches/post.py linearity). The full 40 Hz tone record is the model's.
 .param tone_dm=0 tone_cm=0 ftone=40 vos_e=0 chop_en=1 servo_en=0 t_rst=10u ac_dm=0 ac_cm=0
-.param st1=1m st2=-1m st3=20m st4=-20m ts1=1.5m ts2=3m ts3=4.5m
+.param cs_pre=0 vcs_cm=1.3 t_pre=5u st1=1m st2=-1m st3=20m st4=-20m ts1=1.5m ts2=3m ts3=4.5m
 .include "../trim/typical_code.spice"
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"
-.ic v(csp)=1.3 v(csn)=1.3
 .options klu
 .save v(outp) v(outn) v(eps) v(ens)
 .control

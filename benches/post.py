@@ -11,6 +11,9 @@ a figure (missing, truncated, too short) prints nothing and exits 1, so the row 
               window), gain_change_pct = 100 |G20/G1 - 1|
   cmrr_chop   cmrr_db = 20 log10(10 * A_cm_in / A_out) at 50 Hz, one whole period from 2 ms
   servo_chop  dv_mv: mean(OUTP-OUTN) with C_S at +10 mV minus the same with C_S at 0, 4 chopping periods from 1 ms
+  clkgen      srf_width_us_min/max, srf_delay_ns_max (CLK8K rising edge to SRF), lead_ns_min (SRF rise to the first
+              phase edge), gap_ns_min/max (non-overlap, both directions), edge_errors (missing or doubled SRF pulses
+              or phase toggles, toggles while chopping is off, P1/P2 overlap)
   startup     t_us: last time the outputs are outside their settling band (differential 1 mV, common mode 10 mV around
               the mean of the last 100 us), sampled while the SRF switches track
 """
@@ -105,6 +108,70 @@ def startup(d):
     return {"t_us": 1e6 * t_last, "vout_cm_v": fc}
 
 
+def _edges(t, v, th, rising):
+    """Times where v crosses th (linear interpolation), rising or falling."""
+    a = v > th
+    idx = np.nonzero(a[1:] != a[:-1])[0]
+    out = []
+    for i in idx:
+        if bool(a[i + 1]) != rising:
+            continue
+        f = (th - v[i]) / (v[i + 1] - v[i])
+        out.append(t[i] + f * (t[i + 1] - t[i]))
+    return np.array(out)
+
+
+def clkgen(d):
+    t = d["time"].real
+    vdd = float(np.max(d["v(clk8k)"].real))
+    if vdd < 1.0:
+        raise MeasureError("clkgen: no clock in the record")
+    th = vdd / 2
+    ck = _edges(t, d["v(clk8k)"].real, th, True)
+    srf_r = _edges(t, d["v(srf)"].real, th, True)
+    srf_f = _edges(t, d["v(srf)"].real, th, False)
+    p1_r, p1_f = _edges(t, d["v(p1)"].real, th, True), _edges(t, d["v(p1)"].real, th, False)
+    p2_r, p2_f = _edges(t, d["v(p2)"].real, th, True), _edges(t, d["v(p2)"].real, th, False)
+    ce = d["v(chop_en)"].real
+    if len(ck) < 4:
+        raise MeasureError("clkgen: fewer than 4 clock edges")
+    errors = 0
+    widths, delays, leads, gaps = [], [], [], []
+    ph = 0
+    for k, tc in enumerate(ck):
+        tn = ck[k + 1] if k + 1 < len(ck) else t[-1]
+        # the pin's 20 ns edge and the record's time points leave ~+-20 ns of uncertainty on each crossing
+        r = srf_r[(srf_r >= tc - 20e-9) & (srf_r < tc + 1e-6)]
+        f = srf_f[(srf_f > r[0]) & (srf_f < tn)] if len(r) == 1 else []
+        if len(r) != 1 or np.count_nonzero((srf_r >= tc - 20e-9) & (srf_r < tn - 20e-9)) != 1 or len(f) < 1:
+            errors += 1
+        else:
+            delays.append(max(r[0] - tc, 0.0))
+            widths.append(f[0] - r[0])
+        chop = np.interp(tc + 0.2e-6, t, ce) > th
+        new_ph = (1 - ph) if chop else 0
+        win = lambda e: e[(e > tc) & (e < tn)]
+        falls = np.concatenate([win(p1_f), win(p2_f)])
+        rises = np.concatenate([win(p1_r), win(p2_r)])
+        if new_ph != ph:
+            if len(falls) != 1 or len(rises) != 1:
+                errors += 1
+            else:
+                leads.append(falls[0] - (r[0] if len(r) == 1 else tc))
+                gaps.append(rises[0] - falls[0])
+        elif len(falls) or len(rises):
+            errors += 1
+        ph = new_ph
+    both = (d["v(p1)"].real > th) & (d["v(p2)"].real > th)
+    errors += int(np.any(both))
+    if not widths or not gaps:
+        raise MeasureError("clkgen: no complete SRF pulse or phase change to measure")
+    return {"srf_width_us_min": 1e6 * min(widths), "srf_width_us_max": 1e6 * max(widths),
+            "srf_delay_ns_max": 1e9 * max(delays), "lead_ns_min": 1e9 * min(leads),
+            "gap_ns_min": 1e9 * min(gaps), "gap_ns_max": 1e9 * max(gaps), "edge_errors": errors,
+            "idd_ua": -1e6 * period_mean(t, d["i(vdd)"].real, ck[1], ck[1] - ck[0], len(ck) - 2)}
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: post.py BENCH", file=sys.stderr)
@@ -115,7 +182,7 @@ def main(argv):
             f = servo_chop(_rec(bench, "servo_chop0.raw"), _rec(bench, "servo_chop1.raw"))
         else:
             f = {"channel": channel, "offset": offset, "linearity": linearity, "cmrr_chop": cmrr_chop,
-                 "startup": startup}[bench](_rec(bench))
+                 "startup": startup, "clkgen": clkgen}[bench](_rec(bench))
     except (MeasureError, KeyError) as e:
         print(f"post {bench}: {e}", file=sys.stderr)
         return 1

@@ -4,11 +4,10 @@ servo_chop: the servo's current reaches the core through the feedback chopper wi
 * (benches/post.py servo_chop). Expected: -Gm2 R_T 10 mV ~ -12.6 mV (Gm2 ~14 uS, R_T = 90 kOhm); a feedback chopper
 * on the wrong phase gives the opposite sign, one left out gives no DC shift.
 .param tone_dm=0 tone_cm=0 ftone=40 vos_e=0 chop_en=1 servo_en=1 t_rst=10u ac_dm=0 ac_cm=0
-.param st1=0 st2=0 st3=0 st4=0 ts1=1 ts2=2 ts3=3 cs_pre=0
+.param st1=0 st2=0 st3=0 st4=0 ts1=1 ts2=2 ts3=3 cs_pre=0 vcs_cm=1.3 t_pre=5u
 .include "../trim/typical_code.spice"
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"
-.ic v(csp)={1.3+cs_pre/2} v(csn)={1.3-cs_pre/2}
 .options klu
 .save v(outp) v(outn) v(csp) v(csn)
 .control

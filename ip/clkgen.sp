@@ -1,31 +1,28 @@
-* clkgen: chopper phases and spike-removal (SRF) pulse from the 8 kHz clock, all static CMOS.
-*   CLK8K -> Schmitt -> edge-triggered DFF (D = 1) = SRF one-shot. SRF = 1 releases the timing
-*   MIM cap CT (precharged to VDD), a mirrored IB/2 discharges it; a Schmitt sees CT cross its
-*   low threshold and clears the DFF (width = CT*(VDD - VTL)/(IB/2)); SRF = 0 precharges CT again.
-*   SRF's rising edge, delayed ~0.2 us by a current-starved cell (IB/2 into a small MIM, Schmitt),
-*   is the "delayed chop edge" DCLK. On DCLK:  PH <= CHOP_EN & !PH  (divide by 2; CHOP_EN = 0 parks
-*   PH = 0, i.e. P1), SENQ <= SERVO_EN & CHOP_EN. So a mode change is taken only at DCLK, which
-*   always lies >= 0.1 us inside the SRF hold window.
-*   Non-overlap: P1 = !PH & (P2B delayed), P2 = PH & (P1B delayed); the same starved delay cell
-*   (rising edge slow, falling edge fast) sets the gap, read from the output lines themselves.
+* clkgen: chopper phases and spike-removal (SRF) pulse from the 8 kHz clock, static CMOS written out as transistors.
+* Built so that no state hangs on a nanosecond pulse: the SRF pulse is combinational and the only state is two
+* master-slave flip-flops clocked once per period.
+*   CLK8K -> Schmitt -> ck.
+*   SRF  = ck AND NOT y12 AND RST_N, where y12 is ck delayed on its rising edge by ~12.5 us (a MIM discharged by IB/2,
+*          read by a long-L Schmitt) and released at once when ck falls: SRF rises a few ns after each CLK8K rising
+*          edge and lasts the delay. SRFB its complement.
+*   dclk = ck delayed on its rising edge by ~0.2 us (the delayed chop edge). On dclk:
+*          PH  <= CHOP_EN AND NOT PH      (divide by two; CHOP_EN = 0 parks PH = 0, i.e. P1)
+*          SEN <= SERVO_EN AND CHOP_EN
+*          so a mode change is taken only at dclk, ~0.2 us inside the SRF hold window.
+*   Non-overlap: P1 = NOT PH AND d2, P2 = PH AND d1, where d1 (d2) is P1B (P2B) delayed on its rising edge by ~0.2 us:
+*          a phase rises only after the other has been low for the delay.
 * Ports:
-*   CLK8K    in   0/VDD clock, 8 kHz 50%, from ~1 k with ~20 ns edges (Schmitt input)
+*   CLK8K    in   0/VDD clock, 8 kHz 50 %, from ~1 kOhm with ~20 ns edges (Schmitt input)
 *   RST_N    in   CMOS, active low, asynchronous: P1=1 P1B=0 P2=0 P2B=1 SRF=0 SRFB=1 SEN=0
 *   CHOP_EN  in   CMOS, static; taken at the delayed chop edge; 0 holds P1=1, P2=0 (SRF keeps firing)
-*   SERVO_EN in   CMOS, static; SEN = SERVO_EN & CHOP_EN taken at the delayed chop edge
-*   IB       in   0.25 uA bias current flowing into the pin (diode NMOS to VSS here, ~0.45 V)
-*   P1 P1B P2 P2B out  non-overlapping 4 kHz chopper phases and exact complements, CMOS levels
+*   SERVO_EN in   CMOS, static; SEN = SERVO_EN AND CHOP_EN taken at the delayed chop edge
+*   IB       in   0.25 uA bias current flowing into the pin (two diode units here, IB/2 each)
+*   P1 P1B P2 P2B out  non-overlapping 4 kHz chopper phases and their complements, CMOS levels
 *   SRF SRFB out  spike-removal pulse (SRF = 1: hold), ~12.5 us from every CLK8K rising edge
 *   SEN      out  latched servo enable (CMOS)
 *   VDD VSS       1.62-1.98 V supply; every body at its rail
-* Current: no static path besides IB; VDD average 33 nA at tt (bench tb_clkgen_tran, 8 kHz clock,
-*   loads 40 fF per phase line, 30 fF on SRF/SRFB, 10 fF on SEN; IB excluded).
-* Simulated (run folder benches tb_clkgen_tran_{tt,ss,ff}.sp, tb_clkgen_reset_{tt,ss,ff}.sp; IB = 0.25 uA ideal):
-*   corner            SRF width  SRF delay  chop after SRF  gap P1->P2 / P2->P1  P1/P1B skew  I(VDD)
-*   tt 1.80 V 27 C    tbd
-*   ss 1.62 V  0 C    tbd
-*   ff 1.98 V 70 C    tbd
-*   reset bench (RST_N = 0, and RST_N released with CLK8K low): P1 = VDD, P2 = 0, SRF = 0, SEN = 0 at all three.
+* Current: no static path besides IB; the delay cells draw IB/2 only while their capacitor ramps.
+* Figures: the channel benches read SRF (hold share); the clkgen timing rows are not built yet (signoff/pending).
 
 * ---------------------------------------------------------------------------------------------
 * private cells
@@ -74,23 +71,44 @@ XP2 Y A pm VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd
 XP3 VSS Y pm VDD sky130_fd_pr__pfet_01v8 w={wfp} l={lf} ad={0.29*wfp} as={0.29*wfp} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
 .ends clkgen_schmitt
 
-* positive-edge D flip-flop, six NAND gates (classic 7474 topology), asynchronous clear (CLRN = 0: Q = 0)
-.subckt clkgen_dff D CK CLRN Q QB VDD VSS
-X1 n4 n2 n1 VDD VSS clkgen_nand2
-X2 n1 CK CLRN n2 VDD VSS clkgen_nand3
-X3 n2 CK n4 n3 VDD VSS clkgen_nand3
-X4 n3 D CLRN n4 VDD VSS clkgen_nand3
-X5 n2 QB Q VDD VSS clkgen_nand2
-X6 Q n3 CLRN QB VDD VSS clkgen_nand3
+* positive-edge master-slave D flip-flop, transmission gates, asynchronous reset R (active high: Q = 0).
+* Master transparent while CK is low, slave while CK is high; NOR gates carry the reset. Each storage node carries a
+* 200 fF MIM and a weak keeper (L=8), so the held state regenerates only over ~1 us: a latch whose own time
+* constant is far below the simulator's time step near an edge can be solved into its other state before its
+* clock arrives (seen with minimum-size latches and a 2 us largest step); this one cannot.
+.subckt clkgen_dff D CK R Q QB VDD VSS
+XICB CK ckb VDD VSS clkgen_inv
+XICI ckb cki VDD VSS clkgen_inv
+* master: D -> m while CK low
+XTN1 D ckb m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTP1 D cki m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNM m R mb VDD VSS clkgen_nor2
+XIM mb mf VDD VSS clkgen_inv l=8
+* keeper: L=8, weak, so the write through the minimum gate wins at once
+XTN2 mf cki m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTP2 mf ckb m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCM m VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* storage capacitor, 200 fF: written in ~2 ns through the transmission gate, regenerates over ~1 us through the keeper
+* slave: mb -> s while CK high; Q = NOR(s, R) = NOT s = D
+XTN3 mb cki s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTP3 mb ckb s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNS s R Q VDD VSS clkgen_nor2
+XIS Q sf VDD VSS clkgen_inv l=8
+* keeper: L=8, as in the master
+XTN4 sf ckb s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTP4 sf cki s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCS s VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* storage capacitor, as in the master
+XIQ Q QB VDD VSS clkgen_inv
 .ends clkgen_dff
 
-* rising-edge delay: IN high lets a mirrored bias current (gate NB, IB/2) discharge X (cap cx);
-* a long-L inverter (no positive feedback: it follows the ramp, its crow-bar bounded by L) trips
+* rising-edge delay: IN high lets a mirrored bias current (gate NB, IB/2) discharge X (MIM cw x cl);
+* X, the timing node, is also a port (a few gates read it directly, held by its cap). A long-L inverter (no positive feedback: it follows the ramp, its crow-bar bounded by L) trips
 * near VDD/2 and OUT rises. IN low precharges X at once: OUT falls fast.
 * delay ~ (cx + 11 fF)*(VDD - VM)/(IB/2) + a few ns, VM ~0.85 V.
-.subckt clkgen_dly IN OUT NB VDD VSS cw=3 cl=3
-XPP X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* precharge PMOS: X to VDD in ~1 ns once IN falls
+.subckt clkgen_dly IN OUT X NB VDD VSS cw=3 cl=3 lp=0.15
+XPP X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lp} ad=0.244 as=0.244 pd=2.26 ps=2.26
+* precharge PMOS: X to VDD in ~1 ns once IN falls (lp=0.15); lp=8 where X must stay low for a while
 XNS X IN m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * switch: on while IN is high; its node m sits at VSS in between, so no static current
 XNL m NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -103,82 +121,66 @@ XI1 S SB VDD VSS clkgen_inv
 XI2 SB OUT VDD VSS clkgen_inv
 .ends clkgen_dly
 
+* long rising-edge delay for the SRF width: IN high lets IB/2 discharge the MIM X (precharged to VDD while IN is
+* low); a long-L Schmitt reads X, so OUT rises once X falls below its low threshold:
+* delay = C_X (VDD - V_TL) / (IB/2) ~ 1.15 pF x 1.35 V / 0.125 uA ~ 12.5 us at tt. IN low precharges X in ~0.2 us.
+.subckt clkgen_dlys IN OUT NB VDD VSS cw=23.9 cl=23.9
+XPP X IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* precharge: L=1 (~10 uA): X back at VDD well inside the 62.5 us low half of the clock
+XNS X IN m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* switch: on while IN is high, so the mirror unit draws nothing in between
+XNL m NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* timing current: one unit of the IB mirror (diode = two units) -> IB/2 = 0.125 uA
+XC X VSS sky130_fd_pr__cap_mim_m3_1 w={cw} l={cl}
+* timing capacitor: MIM, linear over the swing
+XSC X S VDD VSS clkgen_schmitt l=4 lf=4
+* Schmitt with L=4 stack and feedback: its crow-bar on the slow ramp is a few uA for ~1 us; hysteresis gives clean edges
+XI1 S SB VDD VSS clkgen_inv
+XI2 SB OUT VDD VSS clkgen_inv
+.ends clkgen_dlys
+
 * ---------------------------------------------------------------------------------------------
 * clkgen
 * ---------------------------------------------------------------------------------------------
 .subckt clkgen CLK8K RST_N CHOP_EN SERVO_EN IB P1 P1B P2 P2B SRF SRFB SEN VDD VSS
-
-* --- bias: IB sinks through its own diode; two separate units so each mirror unit carries IB/2
+* --- bias: IB sinks through two separate diode units, so each mirror unit carries IB/2
 XND1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode unit 1: L=4 for mirror matching; weak inversion at 0.125 uA (Vgs ~0.45 V)
+* diode unit 1: L=4 for mirror matching; weak inversion at 0.125 uA (Vgs ~0.51-0.59 V over corners)
 XND2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode unit 2: separate device (no m=2) so the mirror units match it one to one
-
+* diode unit 2: a separate device (no m=2) so the mirror units match it one to one
 * --- inputs
 XSCK CLK8K ckb VDD VSS clkgen_schmitt
-* input Schmitt: minimum devices; 20 ns edges through 1 k, hysteresis rejects slow-edge chatter
+* input Schmitt: minimum devices; 20 ns edges through 1 kOhm, hysteresis rejects slow-edge chatter
 XICK ckb ck VDD VSS clkgen_inv
-XIR RST_N rstb VDD VSS clkgen_inv
-XIR2 rstb clrn VDD VSS clkgen_inv
-
-* --- SRF one-shot: set-reset latch, set by a ~0.2 us pulse after each CLK8K rise (edge detector
-* ck & !ckl, ckl = ck delayed on its rising edge only), cleared by the timer or by reset
-XDCK ck ckl IB VDD VSS clkgen_dly cw=3.3 cl=3.3
-XICL ckl cklb VDD VSS clkgen_inv
-XNSET ck cklb clrn setn VDD VSS clkgen_nand3
-XNRS done rstb clrs VDD VSS clkgen_nor2
-XLS1 setn srfqb srfq VDD VSS clkgen_nand2
-XLS2 srfq clrs srfqb VDD VSS clkgen_nand2
-XPCT ct srfq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* CT precharge: 1.4 pF to VDD in ~30 ns after SRF falls
-XNCS ct srfq ctm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* CT discharge switch: on only during SRF, so the mirror unit draws nothing in between
-XNCL ctm IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* timing current: one mirror unit, IB/2 = 0.125 uA
-XCT ct VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* CT ~1.6 pF: 12.5 us = CT*(VDD - VM)/0.125 uA with VDD - VM ~0.95 V at tt
-XICT ct ctd VDD VSS clkgen_inv wn=0.42 wp=0.84 l=4
-* timer comparator: a long-L inverter; no positive feedback on the 12 us ramp, L=4 keeps its crow-bar ~1 uA
-XICT1 ctd ctdb VDD VSS clkgen_inv
-XICT2 ctdb done VDD VSS clkgen_inv
-
-* --- SRF outputs (30 fF each)
-XIS1 srfq srfa VDD VSS clkgen_inv
-XIS2 srfa SRF VDD VSS clkgen_inv wn=1 wp=2
-* SRF driver: ~1 ns edge into 30 fF
-XIS3 SRF SRFB VDD VSS clkgen_inv wn=1 wp=2
-* SRFB driver: follows SRF by one stage (~1 ns)
-
-* --- delayed chop edge: SRF rise + ~0.2 us
-XDC srfq dclk IB VDD VSS clkgen_dly cw=3.3 cl=3.3
-
-* --- divide by 2 and mode latches on dclk. The flip-flop's next state comes through a latch LD
-* that copies PHB only while SRF has been low for ~0.2 us (enable en), so PH toggles once per
-* SRF pulse even if dclk is seen twice (a simulator retry across a dclk edge looks like one).
-XDEN srfa en IB VDD VSS clkgen_dly cw=3.3 cl=3.3
-XLN1 phb en ls VDD VSS clkgen_nand2
-XLN2 ph en lr VDD VSS clkgen_nand2
-XLN3 ls ldb ld VDD VSS clkgen_nand2
-XLN4 lr ld ldb VDD VSS clkgen_nand2
-XNDP CHOP_EN ld dpn VDD VSS clkgen_nand2
+XIR RST_N rst VDD VSS clkgen_inv
+* --- SRF: ck AND NOT(ck delayed ~12.5 us on its rising edge) AND RST_N
+XD12 ck y12 IB VDD VSS clkgen_dlys
+XIY y12 y12b VDD VSS clkgen_inv
+XNS ck y12b RST_N srfn VDD VSS clkgen_nand3
+XIS1 srfn SRF VDD VSS clkgen_inv wn=1 wp=2
+* SRF driver: ~1 ns edge into the two switch gates and their wire (~30 fF)
+XIS2 SRF SRFB VDD VSS clkgen_inv wn=1 wp=2
+* SRFB driver: one stage behind SRF
+* --- delayed chop edge: ck + ~0.2 us
+XDC ck dclk dclkx IB VDD VSS clkgen_dly cw=3.3 cl=3.3
+* 3.3 x 3.3 um MIM (~22 fF) + ~11 fF of gate at IB/2: ~0.2 us, >= 0.1 us at every corner
+* --- divide by two and the servo enable, both on dclk
+XNDP CHOP_EN phb dpn VDD VSS clkgen_nand2
 XIDP dpn dph VDD VSS clkgen_inv
-XFP dph dclk clrn ph phb VDD VSS clkgen_dff
+XFP dph dclk rst ph phb VDD VSS clkgen_dff
 XNDS CHOP_EN SERVO_EN dsn VDD VSS clkgen_nand2
 XIDS dsn dsen VDD VSS clkgen_inv
-XFE dsen dclk clrn senq senqb VDD VSS clkgen_dff
+XFE dsen dclk rst senq senqb VDD VSS clkgen_dff
 XISE senqb SEN VDD VSS clkgen_inv
-
-* --- non-overlap: each phase rises only after the other's complement line has been high for a delay
-XN1 phb d2b n1b VDD VSS clkgen_nand2
+* --- non-overlap: a phase rises only after the other's complement has been high for ~0.2 us
+XD1 P1B d1 d1x IB VDD VSS clkgen_dly cw=3.3 cl=3.3
+XD2 P2B d2 d2x IB VDD VSS clkgen_dly cw=3.3 cl=3.3
+XN1 phb d2 n1b VDD VSS clkgen_nand2
 XI1A n1b P1 VDD VSS clkgen_inv wn=1 wp=2
-* phase driver: 40 fF line, ~1 ns edges
+* phase driver: ~1 ns edges into its line (three choppers, ~50 fF)
 XI1B P1 P1B VDD VSS clkgen_inv wn=1 wp=2
 * complement driver: one stage behind P1 (~1 ns)
-XN2 ph d1b n2b VDD VSS clkgen_nand2
+XN2 ph d1 n2b VDD VSS clkgen_nand2
 XI2A n2b P2 VDD VSS clkgen_inv wn=1 wp=2
-* phase driver: 40 fF line, ~1 ns edges
 XI2B P2 P2B VDD VSS clkgen_inv wn=1 wp=2
-* complement driver: one stage behind P2 (~1 ns)
-XD1 P1B d1b IB VDD VSS clkgen_dly cw=3.3 cl=3.3
-XD2 P2B d2b IB VDD VSS clkgen_dly cw=3.3 cl=3.3
 .ends clkgen
