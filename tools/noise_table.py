@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Writes docs/noise-budget.md: the core's input-referred noise at 4 kHz, device by device, at each corner.
+
+For each corner it runs the noise bench through the sign-off tool (signoff sim signoff/gimchopina.toml noise
+--corner C), then reruns the deck that the tool wrote (build/.../noise/C/run.sp) with a .noise at 4 kHz only and every
+contribution written out, and divides each device's output noise by the gain. Usage: python3 tools/noise_table.py
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model.measure import read_raw  # noqa: E402
+
+CORNERS = ["tt", "slow", "fast"]
+GROUPS = [  # (label, regex on the contribution's name)
+    ("input devices MI (flicker + thermal)", r"xcore\.xmi[pn]\."),
+    ("tail devices NT", r"xcore\.xnt[pn]\."),
+    ("tail degeneration resistors", r"xcore\.xrt[pn]\."),
+    ("RL1", r"xcore\.xrl1"),
+    ("source-side sources PS", r"xcore\.xps[pn]\."),
+    ("source-side degeneration", r"xcore\.xrs[pn]\."),
+    ("drain-hold followers NF and sinks NS", r"xcore\.x(nf|ns|rss)[pn]"),
+    ("RL2 and tap strings", r"xcore\.xh[pn]\."),
+    ("tail cascodes NC", r"xcore\.xnc[pn]\."),
+    ("input chopper switches", r"xchi\."),
+    ("trim selector", r"xtrim\."),
+    ("buffers (load)", r"xbuf[pn]\."),
+]
+
+
+def run(corner):
+    subprocess.run(["signoff", "sim", "signoff/gimchopina.toml", "noise", "--corner", corner], cwd=ROOT,
+                   check=True, capture_output=True, text=True, timeout=1800)
+    d = os.path.join(ROOT, "build", "signoff", "gimchopina.sim.noise", "spec", "noise", corner)
+    deck = open(os.path.join(d, "run.sp")).read()
+    if "noise v(top,ton) vd lin 41 3k 5k" not in deck:
+        raise SystemExit("noise_table: the noise bench's .noise line changed; update this tool")
+    deck = deck.replace("noise v(top,ton) vd lin 41 3k 5k", "noise v(top,ton) vd lin 1 4k 4k 1")
+    deck = deck.replace("setplot noise1", "setplot noise1\nwrite nb.raw all")
+    with open(os.path.join(d, "run_nb.sp"), "w") as fh:
+        fh.write(deck)
+    p = subprocess.run(["ngspice", "-b", "run_nb.sp"], cwd=d, capture_output=True, text=True, timeout=1800)
+    if p.returncode != 0:
+        raise SystemExit(f"noise_table: ngspice failed at {corner}")
+    v = read_raw(os.path.join(d, "nb.raw"), plot="noise spectral")
+    gain = v["onoise_spectrum"][0].real / v["inoise_spectrum"][0].real
+    total = v["inoise_spectrum"][0].real
+    contrib = {}
+    for k, x in v.items():
+        if not k.startswith(("onoise.", "onoise_")) or "spectrum" in k:
+            continue
+        if re.search(r"(\.(1overf|id|rd|rs|rg|igs|igd|igb|rbdb|rbpb|rbpd|rbps|rbsb)|_1overf|_thermal)$", k):
+            continue
+        contrib[k] = (x[0].real / gain) ** 2
+    return total, contrib
+
+
+def main():
+    rows = {}
+    totals = {}
+    for c in CORNERS:
+        totals[c], contrib = run(c)
+        for label, rx in GROUPS:
+            rows.setdefault(label, {})[c] = math.sqrt(sum(p for k, p in contrib.items() if re.search(rx, k)))
+        known = [k for k in contrib if any(re.search(rx, k) for _, rx in GROUPS)]
+        rows.setdefault("everything else", {})[c] = math.sqrt(sum(p for k, p in contrib.items() if k not in known))
+    out = ["# Input-referred noise of the core at 4 kHz, device by device",
+           "",
+           "Written by tools/noise_table.py from the noise bench (schematic, choppers held, trim_tap at the typical",
+           "code, buffers as load), one .noise point at 4 kHz per corner. Each entry is the rms sum of the group's",
+           "contributions referred to the input in nV/rtHz; the groups add in quadrature to the total.",
+           "",
+           "| group | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, vals in rows.items():
+        out.append(f"| {label} | " + " | ".join(f"{1e9 * vals[c]:.1f}" for c in CORNERS) + " |")
+    out.append("| **total at 4 kHz** | " + " | ".join(f"**{1e9 * totals[c]:.1f}**" for c in CORNERS) + " |")
+    text = "\n".join(out) + "\n"
+    open(os.path.join(ROOT, "docs", "noise-budget.md"), "w").write(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()
