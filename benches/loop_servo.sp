@@ -16,79 +16,184 @@ RCS csp csn 1g
 CPP csp 0 20p
 CPN csn 0 20p
 XG2 csp csn iopd iond sen ibg2 vdd 0 servo_gm2
+* DC holder of C_S's differential voltage: a source VFC behind 1e15 H, a short at DC (the settled servo is found by
+* a bisection on its current below: servo_gm1 gives no current when the servo has settled) and open from 1 mHz up (6e12 Ohm against C_S's 1.6e8 Ohm at 1 mHz). Without it
+* the DC solution with the integrator closed did not converge at +-50 mV, or landed in the overload state of
+* docs/failures.md.
+LFC csp csx 1e15
+VFC csx csn dc 0
 VSZP iop iopd dc 0 ac {vsz/2}
 VSZN ion iond dc 0 ac {-vsz/2}
 ISZP 0 iop dc 0 ac {isz/2}
 ISZN 0 ion dc 0 ac {-isz/2}
 .control
 set num_threads=1
-* electrode offset 0
+* electrode offset 0: bisection of V(C_S) for I(VFC) = 0 in [-0.25, 0.25] V (~8 x the offset), 18 steps (2 uV)
 alterparam vos_e=0
-alterparam vsz=1
+alterparam vsz=0
 alterparam isz=0
 reset
-ac dec 20 1m 1k
-let tv = -(v(iopd)-v(iond))/(v(iop)-v(ion))
-alterparam vsz=0
-alterparam isz=1
-reset
-ac dec 20 1m 1k
-let ia = i(vszp)-i(vszn)
-let ti = ia/(1-ia)
-let tt = (ac1.tv*ti - 1)/(ac1.tv+ti+2)
-let tm = mag(tt)
-let tph = 180/pi*cph(tt)
-meas ac fu_0 when tm=1 fall=1
-meas ac ph_0 find tph at=fu_0
-let pm_0 = 180+ph_0
-let f_0 = fu_0
-* electrode offset 50m
+set lo = -0.25
+set hi = 0.25
+alter vfc dc=$lo
+op
+let s = i(vfc)
+set slo = "$&s"
+alter vfc dc=$hi
+op
+let s = i(vfc)*($slo)
+if s > 0
+  echo "vc search at 0: no sign change of I(VFC) in [$lo, $hi]"
+else
+  repeat 18
+    let m = ($lo + $hi)/2
+    set mid = "$&m"
+    alter vfc dc=$mid
+    op
+    let s = i(vfc)*($slo)
+    if s > 0
+      set lo = "$mid"
+    else
+      set hi = "$mid"
+    end
+  end
+  echo "vc_0 = $mid"
+  alterparam vsz=1
+  reset
+  alter vfc dc=$mid
+  ac dec 20 1m 1k
+  let tv = -(v(iopd)-v(iond))/(v(iop)-v(ion))
+  set tvp = $curplot
+  alterparam vsz=0
+  alterparam isz=1
+  reset
+  alter vfc dc=$mid
+  ac dec 20 1m 1k
+  let ia = i(vszp)-i(vszn)
+  let ti = ia/(1-ia)
+  let tt = ({$tvp}.tv*ti - 1)/({$tvp}.tv+ti+2)
+  let tm = mag(tt)
+  let tph = 180/pi*cph(tt)
+  meas ac fu_0 when tm=1 fall=1
+  meas ac ph_0 find tph at=fu_0
+  let pm_0 = 180+ph_0
+  let f_0 = fu_0
+  set pmv_0 = "$&pm_0"
+  set fv_0 = "$&f_0"
+end
+* electrode offset 50m: bisection of V(C_S) for I(VFC) = 0 in [0.15, 0.65] V (~8 x the offset), 18 steps (2 uV)
 alterparam vos_e=50m
-alterparam vsz=1
+alterparam vsz=0
 alterparam isz=0
 reset
-ac dec 20 1m 1k
-let tv = -(v(iopd)-v(iond))/(v(iop)-v(ion))
-alterparam vsz=0
-alterparam isz=1
-reset
-ac dec 20 1m 1k
-let ia = i(vszp)-i(vszn)
-let ti = ia/(1-ia)
-let tt = (ac3.tv*ti - 1)/(ac3.tv+ti+2)
-let tm = mag(tt)
-let tph = 180/pi*cph(tt)
-meas ac fu_p50 when tm=1 fall=1
-meas ac ph_p50 find tph at=fu_p50
-let pm_p50 = 180+ph_p50
-let f_p50 = fu_p50
-* electrode offset -50m
+set lo = 0.15
+set hi = 0.65
+alter vfc dc=$lo
+op
+let s = i(vfc)
+set slo = "$&s"
+alter vfc dc=$hi
+op
+let s = i(vfc)*($slo)
+if s > 0
+  echo "vc search at 50m: no sign change of I(VFC) in [$lo, $hi]"
+else
+  repeat 18
+    let m = ($lo + $hi)/2
+    set mid = "$&m"
+    alter vfc dc=$mid
+    op
+    let s = i(vfc)*($slo)
+    if s > 0
+      set lo = "$mid"
+    else
+      set hi = "$mid"
+    end
+  end
+  echo "vc_p50 = $mid"
+  alterparam vsz=1
+  reset
+  alter vfc dc=$mid
+  ac dec 20 1m 1k
+  let tv = -(v(iopd)-v(iond))/(v(iop)-v(ion))
+  set tvp = $curplot
+  alterparam vsz=0
+  alterparam isz=1
+  reset
+  alter vfc dc=$mid
+  ac dec 20 1m 1k
+  let ia = i(vszp)-i(vszn)
+  let ti = ia/(1-ia)
+  let tt = ({$tvp}.tv*ti - 1)/({$tvp}.tv+ti+2)
+  let tm = mag(tt)
+  let tph = 180/pi*cph(tt)
+  meas ac fu_p50 when tm=1 fall=1
+  meas ac ph_p50 find tph at=fu_p50
+  let pm_p50 = 180+ph_p50
+  let f_p50 = fu_p50
+  set pmv_p50 = "$&pm_p50"
+  set fv_p50 = "$&f_p50"
+end
+* electrode offset -50m: bisection of V(C_S) for I(VFC) = 0 in [-0.65, -0.15] V (~8 x the offset), 18 steps (2 uV)
 alterparam vos_e=-50m
-alterparam vsz=1
+alterparam vsz=0
 alterparam isz=0
 reset
-ac dec 20 1m 1k
-let tv = -(v(iopd)-v(iond))/(v(iop)-v(ion))
-alterparam vsz=0
-alterparam isz=1
-reset
-ac dec 20 1m 1k
-let ia = i(vszp)-i(vszn)
-let ti = ia/(1-ia)
-let tt = (ac5.tv*ti - 1)/(ac5.tv+ti+2)
-let tm = mag(tt)
-let tph = 180/pi*cph(tt)
-meas ac fu_m50 when tm=1 fall=1
-meas ac ph_m50 find tph at=fu_m50
-let pm_m50 = 180+ph_m50
-let f_m50 = fu_m50
+set lo = -0.65
+set hi = -0.15
+alter vfc dc=$lo
+op
+let s = i(vfc)
+set slo = "$&s"
+alter vfc dc=$hi
+op
+let s = i(vfc)*($slo)
+if s > 0
+  echo "vc search at -50m: no sign change of I(VFC) in [$lo, $hi]"
+else
+  repeat 18
+    let m = ($lo + $hi)/2
+    set mid = "$&m"
+    alter vfc dc=$mid
+    op
+    let s = i(vfc)*($slo)
+    if s > 0
+      set lo = "$mid"
+    else
+      set hi = "$mid"
+    end
+  end
+  echo "vc_m50 = $mid"
+  alterparam vsz=1
+  reset
+  alter vfc dc=$mid
+  ac dec 20 1m 1k
+  let tv = -(v(iopd)-v(iond))/(v(iop)-v(ion))
+  set tvp = $curplot
+  alterparam vsz=0
+  alterparam isz=1
+  reset
+  alter vfc dc=$mid
+  ac dec 20 1m 1k
+  let ia = i(vszp)-i(vszn)
+  let ti = ia/(1-ia)
+  let tt = ({$tvp}.tv*ti - 1)/({$tvp}.tv+ti+2)
+  let tm = mag(tt)
+  let tph = 180/pi*cph(tt)
+  meas ac fu_m50 when tm=1 fall=1
+  meas ac ph_m50 find tph at=fu_m50
+  let pm_m50 = 180+ph_m50
+  let f_m50 = fu_m50
+  set pmv_m50 = "$&pm_m50"
+  set fv_m50 = "$&f_m50"
+end
 * worst and range of the three (min(a,b) = (a+b-|a-b|)/2)
-let pa = ac2.pm_0
-let pb = ac4.pm_p50
-let pc = pm_m50
-let fa = ac2.f_0
-let fb = ac4.f_p50
-let fc = f_m50
+let pa = $pmv_0
+let pb = $pmv_p50
+let pc = $pmv_m50
+let fa = $fv_0
+let fb = $fv_p50
+let fc = $fv_m50
 let pab = (pa+pb-abs(pa-pb))/2
 let pmw = (pab+pc-abs(pab-pc))/2
 let fab = (fa+fb-abs(fa-fb))/2
