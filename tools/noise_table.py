@@ -59,6 +59,14 @@ def run(corner):
     return total, contrib
 
 
+def commit():
+    """The checked-out commit, with '+ changes' when the tree is not clean (the report names its run)."""
+    h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+    d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                       text=True, check=True)
+    return h.stdout.strip() + (" + uncommitted changes" if d.stdout.strip() else "")
+
+
 def main():
     rows = {}
     totals = {}
@@ -72,7 +80,9 @@ def main():
            "",
            "Written by tools/noise_table.py from the noise bench (schematic, choppers held, trim_tap at the typical",
            "code, buffers as load), one .noise point at 4 kHz per corner. Each entry is the rms sum of the group's",
-           "contributions referred to the input in nV/rtHz; the groups add in quadrature to the total.",
+           "contributions referred to the input in nV/rtHz; the groups add in quadrature to the total. The row",
+           "noise averages 3 to 5 kHz, so its figure differs a little from the 4 kHz total here.",
+           f"Run: tools/noise_table.py on commit {commit()} (`signoff sim ... noise` at each corner, then the 4 kHz rerun).",
            "",
            "| group | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for label, vals in rows.items():

@@ -30,7 +30,58 @@ come later (signoff/pending).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the **schematic** (ngspice 45, the kit's models, no layout extracted) in one run:
+`signoff run signoff/gimchopina.toml` of commit f07402a, called by `.ci/run` on a clean clone with an empty HOME
+(verdict SIGNOFF OPEN: 25 of 32 rows met; the 7 rows that fail are the model, trim-search, logic and flow rows, which
+are not built yet and stand in signoff/pending). Corners: tt = tt, 1.8 V, 27 °C; slow = ss, 1.62 V, 0 °C; fast = ff,
+1.98 V, 70 °C. Where a row takes mismatch samples, the cell is the worst of them (fixed seeds). A dash is a corner the
+row does not ask for. Stretch rows are goals and do not fail the run; both are missed.
+
+| row | limit | unit | tt | slow | fast | bench |
+|---|---|---|---|---|---|---|
+| noise | at most 40 | nV/rtHz | 35.32 | 35.59 | 36.97 | noise |
+| gain_error | at most 1 | % | 0.06765 | 0.2741 | 0.8168 | channel |
+| offset | at most 100 | uV | 1.633 (worst of 20) | – | – | offset |
+| cmrr | at least 80 | dB | 87.86 (worst of 20) | – | – | cmrr |
+| linearity | at most 2 | % | – | 0.04647 | – | linearity |
+| channel_gain_tt | at least 9.8, at most 10.2 | V/V | 9.993 | – | – | channel |
+| channel_gain | at least 9.5, at most 10.5 | V/V | 9.993 | 10.03 | 9.918 | channel |
+| supply | at most 40 | uA | 29 | – | – | channel |
+| pm_core | at least 45 | deg | 84.77 | 83.34 | 86.13 | loop_core |
+| pm_cmfb | at least 45 | deg | 53.83 | 51.92 | 54.38 | loop_cmfb |
+| pm_servo | at least 45 | deg | 90.06 | 90.06 | 90.07 | loop_servo |
+| pm_buffer | at least 45 | deg | 105.8 | 117.6 | 97.46 | loop_buf |
+| startup | at most 500 | us | 261.3 | 288.3 | 224.9 | startup |
+| servo_chop | at least -16.2, at most -5.4 | mV | -12.64 | – | – | servo_chop |
+| servo_corner_lo | at least 0.35 | Hz | 0.5026 | 0.4225 | 0.4312 | loop_servo |
+| servo_corner_hi | at most 0.75 | Hz | 0.5078 | 0.5296 | 0.4561 | loop_servo |
+| pm_gm1_cmfb | at least 45 | deg | 87.87 | 88.21 | 87.84 | loop_g1cm |
+| clkgen_srf_width_min | at least 9 | us | 12.48 | 13.25 | 11.66 | clkgen |
+| clkgen_srf_width_max | at most 16 | us | 12.49 | 13.28 | 11.68 | clkgen |
+| clkgen_lead | at least 100 | ns | 221.7 | 240.9 | 204.9 | clkgen |
+| clkgen_gap_min | at least 50 | ns | 235.6 | 261.7 | 220.9 | clkgen |
+| clkgen_gap_max | at most 1000 | ns | 241.6 | 266 | 227.8 | clkgen |
+| clkgen_edges | at most 0 | count | 0 | 0 | 0 | clkgen |
+| cmrr_slow | at least 80 | dB | – | 85.37 (worst of 20) | – | cmrr |
+| op_margin | at least 50 | mV | 59.6 | 62.82 | 59.98 | op_core |
+| noise_stretch (stretch) | at most 28 | nV/rtHz | 35.32 | – | – | noise |
+| cmrr_chopped (stretch) | at least 100 | dB | 75.32 (worst of 5) | – | – | cmrr_chop |
+
+Other figures of the channel bench in the same run: supply current 29.0 / 28.2 / 30.2 µA and SRF hold 9.97 / 10.7 /
+9.24 % of the time (tt / slow / fast). The planted fault tests/faults/swap_fb_chopper_phases.patch was caught by
+servo_chop (+12.7 mV against the row's −16.2 to −5.4 mV). docs/channel_tone.png is the tt channel record of this run
+(tools/plot_channel.py); docs/operating-point.md holds the core's operating points from its op_core runs.
+
+Wall time of each bench in that run (8 cores, benches and corners in parallel, one ngspice thread each): channel
+24–26 min a corner; cmrr_chop 10–12 min a sample (5 samples); offset ~1.4 min a sample (20 samples); linearity 2.6 min;
+loop_servo 2.0–2.3 min a corner (an 18-step bisection of the settled servo at each of three offsets); op_core 2.0–2.6
+min; servo_chop 2.2 min; startup 0.5–0.7 min; clkgen 11 s; cmrr 6–10 s a sample; noise, loop_core, loop_cmfb,
+loop_buf and loop_g1cm under 5 s each. The spec group took 26.3 min and the fault run 2.2 min.
+
+Not met yet or not built (signoff/pending, printed by CI): the behavioural model and its trim search, the
+successive-approximation trim (the typical code 17 comes from the .ac sweep in trim/sweep_tt.txt), gim_ctrl with its
+bench and flow, the drawn and extracted core, the own rows servo_range, servo_hold and modes, servo_gm2's in-band
+noise (27 pA/√Hz at 10 Hz against a budget of 1) and the servo's overload state.
 
 ## Use
 

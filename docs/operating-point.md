@@ -1,6 +1,6 @@
 # Operating points of the core
 
-Written by tools/op_report.py from the op_core bench (benches/op_core.sp) in the signoff run of commit 9d29c16 (whole run in the working tree); schematic. The
+Written by tools/op_report.py from the op_core bench (benches/op_core.sp) in the signoff run of commit f07402a (.ci/run on a clean clone); schematic. The
 static channel with the choppers held in phase 1, trim_tap at the typical code, buffers and outputs as
 load, the bias block, and +50 mV of electrode offset with servo_gm2's input set where the output is
 nulled (the settled servo): the plan's headroom case, S+ at its highest. Voltages in V unless marked.
