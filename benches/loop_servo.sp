@@ -16,10 +16,12 @@ RCS csp csn 1g
 CPP csp 0 20p
 CPN csn 0 20p
 XG2 csp csn iopd iond sen ibg2 vdd 0 servo_gm2
-* DC holder of C_S's differential voltage: a source VFC behind 1e15 H, a short at DC (the settled servo is found by
-* a bisection on its current below: servo_gm1 gives no current when the servo has settled) and open from 1 mHz up (6e12 Ohm against C_S's 1.6e8 Ohm at 1 mHz). Without it
-* the DC solution with the integrator closed did not converge at +-50 mV, or landed in the overload state of
-* docs/failures.md.
+* DC holder of C_S's differential voltage: a source VFC behind 1e15 H, a short at DC and open from 1 mHz up
+* (6e12 Ohm against C_S's 1.6e8 Ohm at 1 mHz). The settled servo is found by a bisection on its current (servo_gm1
+* gives no current when the servo has settled); the bench then requires |I(VFC)| < 1 nA at the point it found (a
+* stale or failed operating point inside the search would otherwise pass unseen) and gives no figures if not.
+* Without the holder the DC solution with the integrator closed did not converge at +-50 mV, or landed in the
+* overload state of docs/failures.md.
 LFC csp csx 1e15
 VFC csx csn dc 0
 VSZP iop iopd dc 0 ac {vsz/2}
@@ -44,6 +46,7 @@ op
 let s = i(vfc)*($slo)
 if s > 0
   echo "vc search at 0: no sign change of I(VFC) in [$lo, $hi]"
+  let ires = 1
 else
   repeat 18
     let m = ($lo + $hi)/2
@@ -57,7 +60,15 @@ else
       set hi = "$mid"
     end
   end
+  alter vfc dc=$mid
+  op
+  let ires = abs(i(vfc))
   echo "vc_0 = $mid"
+  echo "ires_0_a = $&ires"
+end
+if ires > 1n
+  echo "vc search at 0: |I(VFC)| = $&ires A at the point found, not settled"
+else
   alterparam vsz=1
   reset
   alter vfc dc=$mid
@@ -97,6 +108,7 @@ op
 let s = i(vfc)*($slo)
 if s > 0
   echo "vc search at 50m: no sign change of I(VFC) in [$lo, $hi]"
+  let ires = 1
 else
   repeat 18
     let m = ($lo + $hi)/2
@@ -110,7 +122,15 @@ else
       set hi = "$mid"
     end
   end
+  alter vfc dc=$mid
+  op
+  let ires = abs(i(vfc))
   echo "vc_p50 = $mid"
+  echo "ires_p50_a = $&ires"
+end
+if ires > 1n
+  echo "vc search at p50: |I(VFC)| = $&ires A at the point found, not settled"
+else
   alterparam vsz=1
   reset
   alter vfc dc=$mid
@@ -150,6 +170,7 @@ op
 let s = i(vfc)*($slo)
 if s > 0
   echo "vc search at -50m: no sign change of I(VFC) in [$lo, $hi]"
+  let ires = 1
 else
   repeat 18
     let m = ($lo + $hi)/2
@@ -163,7 +184,15 @@ else
       set hi = "$mid"
     end
   end
+  alter vfc dc=$mid
+  op
+  let ires = abs(i(vfc))
   echo "vc_m50 = $mid"
+  echo "ires_m50_a = $&ires"
+end
+if ires > 1n
+  echo "vc search at m50: |I(VFC)| = $&ires A at the point found, not settled"
+else
   alterparam vsz=1
   reset
   alter vfc dc=$mid

@@ -30,6 +30,10 @@ meas dc vcs0 when vo=0 cross=1
 echo "vcs_null_v = $&vcs0"
 alter vsvc dc = $&vcs0
 op
+* the null is read by interpolation between sweep points: the figures stand only where the output really is nulled
+* (|OUTP - OUTN| < 5 mV, i.e. < 0.5 mV at the input against the 50 mV offset); a failed meas leaves Vc at 0 and fails
+let vres = 1000*abs(v(outp)-v(outn))
+echo "null_residual_mv = $&vres"
 let vs_p = v(sp)
 let vs_n = v(sn)
 let vf_p = v(fp)
@@ -117,6 +121,10 @@ let mn = (mn+mg17-abs(mn-mg17))/2
 let mn = (mn+mg18-abs(mn-mg18))/2
 let mn = (mn+mg19-abs(mn-mg19))/2
 let mn = (mn+mg20-abs(mn-mg20))/2
-echo "op_margin_mv = $&mn"
+if vres < 5
+  echo "op_margin_mv = $&mn"
+else
+  echo "op_core: output not nulled ($&vres mV), no op_margin_mv"
+end
 .endc
 .end

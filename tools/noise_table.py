@@ -67,15 +67,29 @@ def commit():
     return h.stdout.strip() + (" + uncommitted changes" if d.stdout.strip() else "")
 
 
+def group(total, contrib):
+    """Rms sum of each group's input-referred contributions (V^2/Hz in, V/rtHz out), and "everything else".
+    A contribution in two groups, or contributions whose sum of squares is not the total's square within 2 %,
+    stop the table."""
+    for k in contrib:
+        hits = [label for label, rx in GROUPS if re.search(rx, k)]
+        if len(hits) > 1:
+            raise SystemExit(f"noise_table: {k} falls in {', '.join(hits)}")
+    if not contrib or abs(sum(contrib.values()) / total ** 2 - 1) > 0.02:
+        raise SystemExit("noise_table: the contributions do not add up to the total")
+    out = {label: math.sqrt(sum(p for k, p in contrib.items() if re.search(rx, k))) for label, rx in GROUPS}
+    known = [k for k in contrib if any(re.search(rx, k) for _, rx in GROUPS)]
+    out["everything else"] = math.sqrt(sum(p for k, p in contrib.items() if k not in known))
+    return out
+
+
 def main():
     rows = {}
     totals = {}
     for c in CORNERS:
         totals[c], contrib = run(c)
-        for label, rx in GROUPS:
-            rows.setdefault(label, {})[c] = math.sqrt(sum(p for k, p in contrib.items() if re.search(rx, k)))
-        known = [k for k in contrib if any(re.search(rx, k) for _, rx in GROUPS)]
-        rows.setdefault("everything else", {})[c] = math.sqrt(sum(p for k, p in contrib.items() if k not in known))
+        for label, v in group(totals[c], contrib).items():
+            rows.setdefault(label, {})[c] = v
     out = ["# Input-referred noise of the core at 4 kHz, device by device",
            "",
            "Written by tools/noise_table.py from the noise bench (schematic, choppers held, trim_tap at the typical",

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Writes docs/operating-point.md from the op_core bench's logs (one run folder per corner).
 
-Usage: python3 tools/op_report.py [SPEC_DIR] [RUN_NAME]
-  SPEC_DIR  default build/signoff/gimchopina/spec/op_core (a whole `signoff run`); also accepts a `signoff sim`
-            folder such as build/signoff/gimchopina.sim.op_core/spec/op_core
-  RUN_NAME  how the document names the run, e.g. "signoff run of commit 1234abc"
+Usage: python3 tools/op_report.py SPEC_DIR RUN_NAME [OUT]
+  SPEC_DIR  the op_core folder of a run: build/signoff/gimchopina/spec/op_core (a whole `signoff run`) or a
+            `signoff sim` folder such as build/signoff/gimchopina.sim.op_core/spec/op_core
+  RUN_NAME  how the document names the run, e.g. "the signoff run of commit 1234abc" (required: the document
+            names the run its figures come from)
+  OUT       default docs/operating-point.md
 Every figure comes from the lines "name = value" that benches/op_core.sp prints; a corner whose log is missing or
 lacks a figure stops the report (nothing is filled in).
 """
@@ -33,13 +35,18 @@ def figures(path):
         raise SystemExit(f"op_report: no log {path}")
     f = {}
     for m in re.finditer(r"^([A-Za-z_0-9]+) = ([-+0-9.eE]+)\s*$", open(path).read(), re.M):
-        f[m.group(1)] = float(m.group(2))
+        try:
+            f[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise SystemExit(f"op_report: {path}: garbled value in '{m.group(0)}'")
     return f
 
 
 def main(argv):
-    spec = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "gimchopina", "spec", "op_core")
-    run = argv[2] if len(argv) > 2 else "a signoff run"
+    if len(argv) not in (3, 4):
+        raise SystemExit(__doc__)
+    spec, run = argv[1], argv[2]
+    dest = argv[3] if len(argv) > 3 else os.path.join(ROOT, "docs", "operating-point.md")
     fig = {c: figures(os.path.join(spec, c, "run.log")) for c, _ in CORNERS}
     need = [k for k, _ in NODES] + [f"margin_mv_{d}" for d, _ in DEVICES] + ["op_margin_mv"]
     for c, _ in CORNERS:
@@ -61,7 +68,7 @@ def main(argv):
         out.append(f"| {label} | " + " | ".join(f"{fig[c]['margin_mv_' + d]:.0f}" for c, _ in CORNERS) + " |")
     out.append("| **least** | " + " | ".join(f"**{fig[c]['op_margin_mv']:.0f}**" for c, _ in CORNERS) + " |")
     text = "\n".join(out) + "\n"
-    open(os.path.join(ROOT, "docs", "operating-point.md"), "w").write(text)
+    open(dest, "w").write(text)
     print(text)
 
 

@@ -75,12 +75,13 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   .noise).
 - **The DC operating point of the channel with the servo closed has more than one solution at fast** (op_core: one
   with the tails off and S at 0.43 V), because the servo integrator makes the DC loop gain enormous and servo_gm2
-  sinks common-mode current at large |Vc|. op_core holds C_S's voltage from the bench and nulls the servo's current
-  (a bisection), which gives the settled state at every corner; the second state itself stays open (servo-overload
+  sinks common-mode current at large |Vc|. op_core drives servo_gm2's inputs from the bench, sweeps that voltage and
+  takes the point that nulls OUTP - OUTN (residual checked below 5 mV), which gives the settled state at every corner; the second state itself stays open (servo-overload
   in signoff/pending).
 - **loop_servo found no DC solution at +50 mV electrode offset** (tt, and fast after a .nodeset was tried: gmin and
   source stepping failed, or the solver landed in the overload state above). Fix: a DC holder on C_S (a source behind
-  1e15 H, a short at DC and open over the .ac band) and an 18-step bisection for zero current in it, as op_core does.
-  Run: `signoff sim signoff/gimchopina.toml loop_servo` at tt, slow and fast, all three offsets solved (schematic).
+  1e15 H, a short at DC and open over the .ac band) and an 18-step bisection for zero current in it, with the
+  residual current checked below 1 nA (~6 pA found). Run: `signoff sim signoff/gimchopina.toml loop_servo` at tt,
+  slow and fast, all three offsets solved (schematic).
 - `sgn` is an ngspice function name: a bench parameter of that name silently zeroed the differential injection of the
   loop benches (T ≈ 1). Renamed.
