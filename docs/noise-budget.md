@@ -4,7 +4,7 @@ Written by tools/noise_table.py from the noise bench (schematic, choppers held, 
 code, buffers as load), one .noise point at 4 kHz per corner. Each entry is the rms sum of the group's
 contributions referred to the input in nV/rtHz; the groups add in quadrature to the total. The row
 noise averages 3 to 5 kHz, so its figure differs a little from the 4 kHz total here.
-Run: tools/noise_table.py on commit 0d305d2 (`signoff sim ... noise` at each corner, then the 4 kHz rerun).
+Run: tools/noise_table.py on commit f0df756 (`signoff sim ... noise` at each corner, then the 4 kHz rerun).
 
 | group | tt | slow | fast |
 |---|---|---|---|
