@@ -31,8 +31,8 @@ come later (signoff/pending).
 ## Results
 
 Every figure below comes from the **schematic** (ngspice 45, the kit's models, no layout extracted) in one run:
-`signoff run signoff/gimchopina.toml` of commit f07402a, called by `.ci/run` on a clean clone with an empty HOME
-(verdict SIGNOFF OPEN: 25 of 32 rows met; the 7 rows that fail are the model, trim-search, logic and flow rows, which
+`signoff run signoff/gimchopina.toml` of commit 2159731, called by `.ci/run` on a clean clone with an empty HOME
+(every figure the same as in the same run of commit f07402a; verdict SIGNOFF OPEN: 25 of 32 rows met; the 7 rows that fail are the model, trim-search, logic and flow rows, which
 are not built yet and stand in signoff/pending). Corners: tt = tt, 1.8 V, 27 °C; slow = ss, 1.62 V, 0 °C; fast = ff,
 1.98 V, 70 °C. Where a row takes mismatch samples, the cell is the worst of them (fixed seeds). A dash is a corner the
 row does not ask for. Stretch rows are goals and do not fail the run; both are missed.
@@ -69,14 +69,14 @@ row does not ask for. Stretch rows are goals and do not fail the run; both are m
 
 Other figures of the channel bench in the same run: supply current 29.0 / 28.2 / 30.2 µA and SRF hold 9.97 / 10.7 /
 9.24 % of the time (tt / slow / fast). The planted fault tests/faults/swap_fb_chopper_phases.patch was caught by
-servo_chop (+12.7 mV against the row's −16.2 to −5.4 mV). docs/channel_tone.png is the tt channel record of this run
-(tools/plot_channel.py); docs/operating-point.md holds the core's operating points from its op_core runs.
+servo_chop (+12.7 mV against the row's −16.2 to −5.4 mV). docs/channel_tone.png is the tt channel record of the run of f07402a
+(tools/plot_channel.py); docs/operating-point.md holds the core's operating points from that run's op_core.
 
-Wall time of each bench in that run (8 cores, benches and corners in parallel, one ngspice thread each): channel
-24–26 min a corner; cmrr_chop 10–12 min a sample (5 samples); offset ~1.4 min a sample (20 samples); linearity 2.6 min;
+Wall time of each bench in the run of f07402a (8 cores, benches and corners in parallel, one ngspice thread each):
+channel 24–26 min a corner (28.5–30 min in the run of 2159731); cmrr_chop 10–12 min a sample (5 samples); offset ~1.4 min a sample (20 samples); linearity 2.6 min;
 loop_servo 2.0–2.3 min a corner (an 18-step bisection of the settled servo at each of three offsets); op_core 2.0–2.6
 min; servo_chop 2.2 min; startup 0.5–0.7 min; clkgen 11 s; cmrr 6–10 s a sample; noise, loop_core, loop_cmfb,
-loop_buf and loop_g1cm under 5 s each. The spec group took 26.3 min and the fault run 2.2 min.
+loop_buf and loop_g1cm under 5 s each. The spec group took 26.3 min and the fault run 2.2 min (30.2 and 1.7 min in the run of 2159731).
 
 Not met yet or not built (signoff/pending, printed by CI): the behavioural model and its trim search, the
 successive-approximation trim (the typical code 17 comes from the .ac sweep in trim/sweep_tt.txt), gim_ctrl with its
@@ -112,5 +112,5 @@ signoff/pending, which CI prints: it lists every figure not met yet and every pa
 | model/ | measure.py: raw-file reader, DFT tone gain, whole-period means (the behavioural model is not built yet) |
 | trim/ | the .ac trim sweep (sweep.sp, pick_code.py), its record and the typical code |
 | tests/ | pytest tests of the measurements (tests/cases/ holds the project's own inputs), planted faults in tests/faults/ |
-| tools/ | generators: trim_tap's netlist, the noise table, the channel plot |
+| tools/ | generators: trim_tap's netlist, the noise table, the operating-point report, the channel plot |
 | docs/ | review table, design failures, operating points, noise budget, plots |

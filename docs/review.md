@@ -18,7 +18,7 @@ run that README.md's results table comes from (.ci/run on a clean clone).
 | R8 | SERVO_EN = 0 cut only Gm2, Gm1 kept integrating | SEN cuts both servo_gm1's and servo_gm2's outputs | own row servo_hold | not built yet (row servo_hold); servo_gm1's hold drift was 1 µV in 100 ms in its block bench (1 GΩ leakage) |
 | R9 | Mode changes: servo learns the core offset; a register write lands in an unblanked edge | SEN = SERVO_EN·CHOP_EN latched in clkgen on the delayed chop edge; SRF fires on every CLK8K edge | bench clkgen (CHOP_EN toggled: no toggles while low, changes only on the delayed edge); own row modes | clkgen part shown at 3 corners; the whole-channel modes row not built yet |
 | R10 | The noise bench had no closed core | ina_core holds RL1 and RL2 with its 32-tap strings; trim_tap is the selector only | row noise (bench reads the core at a tap) | shown |
-| R11 | CI time | transients: 2 ms settle + two 40 Hz periods (channel), short DC windows elsewhere, KLU, only needed nodes saved; benches run in parallel | CI log (README: wall time of each bench) | shown: the spec group of the whole run took 26.3 min wall on 8 cores (README) |
+| R11 | CI time | transients: 2 ms settle + two 40 Hz periods (channel), short DC windows elsewhere, KLU, only needed nodes saved; benches run in parallel | CI log (README: wall time of each bench) | shown: the spec group of the whole run took 26–30 min wall on 8 cores (README) |
 | R12 | A servo corner eight times too high passes every row (Gm1 strong, one-pole loop, trim absorbs 0.5 %); class-AB Gm2 moves the corner with offset | own rows servo_corner_lo / servo_corner_hi: unity-gain frequency of the servo loop at electrode offsets 0 and ±50 mV, 0.35–0.75 Hz, every corner | bench loop_servo | shown at every corner: 0.503–0.508 Hz (tt), 0.423–0.530 Hz (slow), 0.431–0.456 Hz (fast) over the three offsets |
 | R13 | servo_gm1's own output CMFB has no stability check and no realistic pin load | own row pm_gm1_cmfb at 5 pF and 20 pF from each pin to ground, every corner; the channel harness puts 20 pF on each pin | bench loop_g1cm | shown: worst of 5 pF and 20 pF 87.9° / 88.2° / 87.8° (tt / slow / fast) |
 | R14 | Source-side headroom at slow: degeneration of 0.15 V leaves the source device out of saturation | degeneration 56 mV (8 kΩ at 7 µA), moderate-inversion source device W/L = 120/1; op_core shows its margin at slow with +50 mV offset; CMRR seeds at slow | bench op_core (margins), row cmrr | shown: margin of the source device at slow, +50 mV, servo settled: 122 mV (docs/operating-point.md); own row cmrr_slow, worst of 20 seeds at slow 85.4 dB; source-side noise with 8 kΩ in docs/noise-budget.md |
