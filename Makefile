@@ -1,6 +1,6 @@
 # gimchopina: chopper-stabilised current-feedback instrumentation amplifier (SKY130).
 #   make          the main job: the whole channel at typical (1 mV, 40 Hz through 10 kOhm), its gain and supply
-#                 current, and docs/channel_tone.png (input tone x 10 against the output)
+#                 current, and doc/channel_tone.png (input tone x 10 against the output)
 #   make test     what CI runs: the Python tests, then the sign-off of every configuration in signoff/
 #   make trim-sweep   the .ac sweep of the 32 trim codes at typical and the typical code it picks
 #   make deps     the pinned Python packages
@@ -18,7 +18,7 @@ deps:
 
 channel:
 	$(SIGNOFF) sim signoff/gimchopina.toml channel --corner tt
-	$(PY) tools/plot_channel.py build/signoff/gimchopina.sim.channel/spec/channel/tt/channel.raw docs/channel_tone.png
+	$(PY) tools/plot_channel.py build/signoff/gimchopina.sim.channel/spec/channel/tt/channel.raw doc/channel_tone.png
 
 test: pytest signoff
 

@@ -21,7 +21,7 @@ XG2 csp csn iopd iond sen ibg2 vdd 0 servo_gm2
 * gives no current when the servo has settled); the bench then requires |I(VFC)| < 1 nA at the point it found (a
 * stale or failed operating point inside the search would otherwise pass unseen) and gives no figures if not.
 * Without the holder the DC solution with the integrator closed did not converge at +-50 mV, or landed in the
-* overload state of docs/failures.md.
+* overload state of doc/failures.md.
 LFC csp csx 1e15
 VFC csx csn dc 0
 VSZP iop iopd dc 0 ac {vsz/2}

@@ -3,7 +3,7 @@ op_core: operating point of the core at each corner, with the drain-source margi
 * core of inc/core_loads.sp (input chopper held, trim_tap at the typical code, buffers and outputs as load, bias block)
 * with the servo enabled and settled, at the input common mode with an electrode offset of +50 mV (the headroom case
 * of the plan: S+ highest, Gm2 carrying ~5.6 uA).
-* Figures: the node voltages of docs/operating-point.md and, per device, margin = |Vds| - |Vds(sat)| in mV (the
+* Figures: the node voltages of doc/operating-point.md and, per device, margin = |Vds| - |Vds(sat)| in mV (the
 * model's vdsat, in weak inversion a few kT/q); op_margin_mv is the least of them. Device parameters are read by
 * name, so this bench holds the schematic core (an extracted core renumbers its devices).
 .param vos_e=0 vz=0 iz=0 pol=-1 vin_dm=0 vin_cm=0
@@ -12,7 +12,7 @@ op_core: operating point of the core at each corner, with the drain-source margi
 * servo_gm2 on (SEN = VDD), its inputs driven by the bench as servo_gm1's output CMFB holds them (the higher pin at
 * 1.3 V, the other |Vc| below it); the bench sweeps Vc and takes the value that nulls OUTP - OUTN, as the servo does
 * when settled. The closed servo's own DC solution is not used here: at fast it has a second solution with the core
-* off (docs/failures.md).
+* off (doc/failures.md).
 VSEN sen 0 {vdd}
 VSVC svc 0 0
 BCSP csp 0 V=1.3+min(v(svc),0)

@@ -36,7 +36,7 @@
 *   IREF     0.75 uA into the core (CMFB offset dV)
 *   VDD VSS
 * VDD current (tt): 2 x 7 uA (source-side sources) + 1 uA (Vds-hold replicas) + 1 uA (CMFB OTA) + 1 uA (IBP reference)
-* = ~17 uA; see docs/operating-point.md for the run that measured it.
+* = ~17 uA; see doc/operating-point.md for the run that measured it.
 .subckt ina_core GP GN SP SN FP FN FPD FND
 + TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15
 + TP16 TP17 TP18 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31

@@ -1,4 +1,4 @@
-"""Tests of tools/op_report.py (docs/operating-point.md from op_core logs): each corner's figures land in its own
+"""Tests of tools/op_report.py (doc/operating-point.md from op_core logs): each corner's figures land in its own
 column, and a missing log, a missing figure, a garbled value or a missing run name stops the report."""
 import importlib.util
 import os

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes docs/noise-budget.md: the core's input-referred noise at 4 kHz, device by device, at each corner.
+"""Writes doc/noise-budget.md: the core's input-referred noise at 4 kHz, device by device, at each corner.
 
 For each corner it runs the noise bench through the sign-off tool (signoff sim signoff/gimchopina.toml noise
 --corner C), then reruns the deck that the tool wrote (build/.../noise/C/run.sp) with a .noise at 4 kHz only and every
@@ -103,7 +103,7 @@ def main():
         out.append(f"| {label} | " + " | ".join(f"{1e9 * vals[c]:.1f}" for c in CORNERS) + " |")
     out.append("| **total at 4 kHz** | " + " | ".join(f"**{1e9 * totals[c]:.1f}**" for c in CORNERS) + " |")
     text = "\n".join(out) + "\n"
-    open(os.path.join(ROOT, "docs", "noise-budget.md"), "w").write(text)
+    open(os.path.join(ROOT, "doc", "noise-budget.md"), "w").write(text)
     print(text)
 
 

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Writes docs/operating-point.md from the op_core bench's logs (one run folder per corner).
+"""Writes doc/operating-point.md from the op_core bench's logs (one run folder per corner).
 
 Usage: python3 tools/op_report.py SPEC_DIR RUN_NAME [OUT]
   SPEC_DIR  the op_core folder of a run: build/signoff/gimchopina/spec/op_core (a whole `signoff run`) or a
             `signoff sim` folder such as build/signoff/gimchopina.sim.op_core/spec/op_core
   RUN_NAME  how the document names the run, e.g. "the signoff run of commit 1234abc" (required: the document
             names the run its figures come from)
-  OUT       default docs/operating-point.md
+  OUT       default doc/operating-point.md
 Every figure comes from the lines "name = value" that benches/op_core.sp prints; a corner whose log is missing or
 lacks a figure stops the report (nothing is filled in).
 """
@@ -46,7 +46,7 @@ def main(argv):
     if len(argv) not in (3, 4):
         raise SystemExit(__doc__)
     spec, run = argv[1], argv[2]
-    dest = argv[3] if len(argv) > 3 else os.path.join(ROOT, "docs", "operating-point.md")
+    dest = argv[3] if len(argv) > 3 else os.path.join(ROOT, "doc", "operating-point.md")
     fig = {c: figures(os.path.join(spec, c, "run.log")) for c, _ in CORNERS}
     need = [k for k, _ in NODES] + [f"margin_mv_{d}" for d, _ in DEVICES] + ["op_margin_mv"]
     for c, _ in CORNERS:

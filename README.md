@@ -69,8 +69,8 @@ row does not ask for. Stretch rows are goals and do not fail the run; both are m
 
 Other figures of the channel bench in the same run: supply current 29.0 / 28.2 / 30.2 µA and SRF hold 9.97 / 10.7 /
 9.24 % of the time (tt / slow / fast). The planted fault tests/faults/swap_fb_chopper_phases.patch was caught by
-servo_chop (+12.7 mV against the row's −16.2 to −5.4 mV). docs/channel_tone.png is the tt channel record of the run of f07402a
-(tools/plot_channel.py); docs/operating-point.md holds the core's operating points from that run's op_core.
+servo_chop (+12.7 mV against the row's −16.2 to −5.4 mV). doc/channel_tone.png is the tt channel record of the run of f07402a
+(tools/plot_channel.py); doc/operating-point.md holds the core's operating points from that run's op_core.
 
 Wall time of each bench in the run of f07402a (8 cores, benches and corners in parallel, one ngspice thread each):
 channel 24–26 min a corner (28.5–30 min in the run of 2159731); cmrr_chop 10–12 min a sample (5 samples); offset ~1.4 min a sample (20 samples); linearity 2.6 min;
@@ -90,12 +90,12 @@ On a fresh machine of this project's kind (ngspice 45, the SKY130 kit under `$PD
 ```
 make deps     # the pinned Python packages (numpy, pytest, matplotlib)
 make          # the main job: the whole channel at typical, a 1 mV 40 Hz tone through 10 kOhm;
-              # prints its gain and supply current and writes docs/channel_tone.png (~25 min)
+              # prints its gain and supply current and writes doc/channel_tone.png (~25 min)
 make test     # what CI runs: the Python tests, then `signoff run` on every configuration in signoff/
 ```
 
 `make trim-sweep` reruns the .ac sweep of the 32 trim codes at typical (trim/sweep_tt.txt) and rewrites the typical
-code (trim/typical_code.spice). `python3 tools/noise_table.py` rewrites docs/noise-budget.md.
+code (trim/typical_code.spice). `python3 tools/noise_table.py` rewrites doc/noise-budget.md.
 
 The project needs **signoff**, the sign-off tool on the machine's PATH (`signoff help`); it runs the benches at the
 corners of the locked limits, with mismatch samples where rows ask for them, and judges every figure. **Only a last
@@ -113,4 +113,4 @@ signoff/pending, which CI prints: it lists every figure not met yet and every pa
 | trim/ | the .ac trim sweep (sweep.sp, pick_code.py), its record and the typical code |
 | tests/ | pytest tests of the measurements (tests/cases/ holds the project's own inputs), planted faults in tests/faults/ |
 | tools/ | generators: trim_tap's netlist, the noise table, the operating-point report, the channel plot |
-| docs/ | review table, design failures, operating points, noise budget, plots |
+| doc/ | review table, design failures, operating points, noise budget, plots |
