@@ -1,7 +1,8 @@
 # gimchopina: chopper-stabilised current-feedback instrumentation amplifier (SKY130).
 #   make          the main job: the whole channel at typical (1 mV, 40 Hz through 10 kOhm), its gain and supply
 #                 current, and doc/channel_tone.png (input tone x 10 against the output)
-#   make test     what CI runs: the Python tests, then the sign-off of every configuration in signoff/
+#   make test     what CI runs: the Python tests, the drawn core, then the sign-off of every configuration in signoff/
+#   make layout   the core's GDS (build/gds/ina_core.gds); make extract adds its netlist for the channel benches
 #   make trim-sweep   the .ac sweep of the 32 trim codes at typical and the typical code it picks
 #   make deps     the pinned Python packages
 PY ?= python3
@@ -9,33 +10,46 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel test pytest signoff trim-sweep deps clean
+.PHONY: all channel test pytest signoff trim-sweep deps layout extract clean
 
 all: channel
 
 deps:
 	$(PY) -m pip install -q -r requirements.txt
 
-channel:
+channel: extract
 	$(SIGNOFF) sim signoff/gimchopina.toml channel --corner tt
 	$(PY) tools/plot_channel.py build/signoff/gimchopina.sim.channel/spec/channel/tt/channel.raw doc/channel_tone.png
 
-test: pytest signoff
+test: pytest extract signoff
 
 pytest:
 	$(PY) -m pytest -q tests
 
-# every configuration, whole; the verdict is the last line of each log
+layout:
+	$(or $(PYTHON_EXE),$(PY)) layout/ina_core.py
+
+# Magic's netlist of the drawn core, its fingers merged into one device each (tools/merge_fingers.py); the
+# channel benches simulate this one
+extract: layout
+	$(SIGNOFF) extract signoff/ina_core.toml ina_core
+	$(PY) tools/merge_fingers.py build/extracted/ina_core.spice build/extracted/ina_core_merged.spice
+
+# every configuration at once, each whole; the verdict is the last line of each log
 signoff:
 	@mkdir -p build
-	@set -e; for c in $(CONFIGS); do \
+	@for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff_$$n.log; \
-	  tail -n 1 build/signoff_$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff $$n: not PASS or OPEN"; exit 1; }; \
-	done
+	  echo "== signoff run $$c (build/signoff_$$n.log)"; \
+	  ( $(SIGNOFF) run $$c > build/signoff_$$n.log 2>&1 ) & \
+	done; wait
+	@status=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/signoff_$$n.log; \
+	  tail -n 1 build/signoff_$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff $$n: not PASS or OPEN"; status=1; }; \
+	done; exit $$status
 
-trim-sweep:
+trim-sweep: extract
 	$(PY) trim/pick_code.py
 
 clean:

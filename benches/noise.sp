@@ -11,7 +11,7 @@ noise: input-referred noise of the core with the input chopper held, trim_tap at
 .include "inc/servo_off.sp"
 .control
 set num_threads=1
-noise v(top,ton) vd lin 41 3k 5k
+noise v(bop,bon) vd lin 41 3k 5k
 setplot noise1
 let psd = inoise_spectrum*inoise_spectrum
 let vn = 1e9*sqrt(mean(psd))

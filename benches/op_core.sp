@@ -4,31 +4,36 @@ op_core: operating point of the core at each corner, with the drain-source margi
 * with the servo enabled and settled, at the input common mode with an electrode offset of +50 mV (the headroom case
 * of the plan: S+ highest, Gm2 carrying ~5.6 uA).
 * Figures: the node voltages of doc/operating-point.md and, per device, margin = |Vds| - |Vds(sat)| in mV (the
-* model's vdsat, in weak inversion a few kT/q); op_margin_mv is the least of them. Device parameters are read by
-* name, so this bench holds the schematic core (an extracted core renumbers its devices).
+* model's vdsat, in weak inversion a few kT/q); op_margin_mv is the least of them. Vds and vdsat are read from
+* replicas of each device (inc/op_probes.sp, written by tools/gen_op_probes.py) whose terminals copy the device's
+* node voltages, because an extracted core renumbers and splits its devices.
 .param vos_e=0 vz=0 iz=0 pol=-1 vin_dm=0 vin_cm=0
 .include "../trim/typical_code.spice"
 .include "inc/core_loads.sp"
-* servo_gm2 on (SEN = VDD), its inputs driven by the bench as servo_gm1's output CMFB holds them (the higher pin at
-* 1.3 V, the other |Vc| below it); the bench sweeps Vc and takes the value that nulls OUTP - OUTN, as the servo does
-* when settled. The closed servo's own DC solution is not used here: at fast it has a second solution with the core
-* off (doc/failures.md).
+.include "inc/op_probes.sp"
+* The servo enabled (SEN = VDD): servo_gm1 on the outputs holds the pins' common mode as in the channel, and a DC
+* holder on C_S (a source behind 1e15 H) sets Vc. The bench sweeps Vc and takes the value that nulls OUTP - OUTN,
+* as the servo does when settled. The closed servo's own DC solution is not used here: at fast it had a second
+* solution with the core off (doc/failures.md).
 VSEN sen 0 {vdd}
-VSVC svc 0 0
-BCSP csp 0 V=1.3+min(v(svc),0)
-BCSN csn 0 V=1.3-max(v(svc),0)
+XG1 outp outn csp csn sen ibg1 vdd 0 servo_gm1
+CS csp csn 1u
+RCS csp csn 1g
+CPP csp 0 20p
+CPN csn 0 20p
+LFC csp csx 1e15
+VFC csx csn dc 0
 XG2 csp csn iop ion sen ibg2 vdd 0 servo_gm2
-VLG1 ibg1 0 0.6
 .control
 set num_threads=1
 * find the servo's settled input for +50 mV of electrode offset, then the operating point there
 alterparam vos_e=50m
 reset
-dc vsvc -0.7 0.7 0.02
+dc vfc -0.7 0.7 0.02
 let vo = v(outp)-v(outn)
 meas dc vcs0 when vo=0 cross=1
 echo "vcs_null_v = $&vcs0"
-alter vsvc dc = $&vcs0
+alter vfc dc = $&vcs0
 op
 * the null is read by interpolation between sweep points: the figures stand only where the output really is nulled
 * (|OUTP - OUTN| < 5 mV, i.e. < 0.5 mV at the input against the 50 mV offset); a failed meas leaves Vc at 0 and fails
@@ -45,6 +50,8 @@ let vd_p = v(xcore.dp)
 let vy_p = v(xcore.yp)
 let vcm = v(xcore.vcm)
 let idd = -1e6*i(vdd)
+let vcsp = v(csp)
+let vcsn = v(csn)
 let hr = 1000*(v(vdd)-v(sp))
 echo "v_sp = $&vs_p"
 echo "v_sn = $&vs_n"
@@ -58,47 +65,49 @@ echo "v_yp = $&vy_p"
 echo "v_vcm = $&vcm"
 echo "headroom_top_mv = $&hr"
 echo "idd_static_ua = $&idd"
-let mg0 = 1000*(abs(@m.xcore.xmip.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmip.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "v_csp = $&vcsp"
+echo "v_csn = $&vcsn"
+let mg0 = 1000*(abs(@m.xrmip.xm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xrmip.xm.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "margin_mv_xmip = $&mg0"
-let mg1 = 1000*(abs(@m.xcore.xmin.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmin.msky130_fd_pr__pfet_01v8[vdsat]))
+let mg1 = 1000*(abs(@m.xrmin.xm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xrmin.xm.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "margin_mv_xmin = $&mg1"
-let mg2 = 1000*(abs(@m.xcore.xmhp.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmhp.msky130_fd_pr__pfet_01v8[vdsat]))
+let mg2 = 1000*(abs(@m.xrmhp.xm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xrmhp.xm.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "margin_mv_xmhp = $&mg2"
-let mg3 = 1000*(abs(@m.xcore.xmhn.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmhn.msky130_fd_pr__pfet_01v8[vdsat]))
+let mg3 = 1000*(abs(@m.xrmhn.xm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xrmhn.xm.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "margin_mv_xmhn = $&mg3"
-let mg4 = 1000*(abs(@m.xcore.xpsp.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xpsp.msky130_fd_pr__pfet_01v8[vdsat]))
+let mg4 = 1000*(abs(@m.xrpsp.xm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xrpsp.xm.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "margin_mv_xpsp = $&mg4"
-let mg5 = 1000*(abs(@m.xcore.xpsn.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xpsn.msky130_fd_pr__pfet_01v8[vdsat]))
+let mg5 = 1000*(abs(@m.xrpsn.xm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xrpsn.xm.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "margin_mv_xpsn = $&mg5"
-let mg6 = 1000*(abs(@m.xcore.xncp.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xncp.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg6 = 1000*(abs(@m.xrncp.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrncp.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xncp = $&mg6"
-let mg7 = 1000*(abs(@m.xcore.xncn.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xncn.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg7 = 1000*(abs(@m.xrncn.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrncn.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xncn = $&mg7"
-let mg8 = 1000*(abs(@m.xcore.xntp.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xntp.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg8 = 1000*(abs(@m.xrntp.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrntp.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xntp = $&mg8"
-let mg9 = 1000*(abs(@m.xcore.xntn.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xntn.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg9 = 1000*(abs(@m.xrntn.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrntn.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xntn = $&mg9"
-let mg10 = 1000*(abs(@m.xcore.xmfp.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xmfp.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg10 = 1000*(abs(@m.xrmfp.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrmfp.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xmfp = $&mg10"
-let mg11 = 1000*(abs(@m.xcore.xmfn.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xmfn.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg11 = 1000*(abs(@m.xrmfn.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrmfn.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xmfn = $&mg11"
-let mg12 = 1000*(abs(@m.xcore.xnfp.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xnfp.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg12 = 1000*(abs(@m.xrnfp.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrnfp.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xnfp = $&mg12"
-let mg13 = 1000*(abs(@m.xcore.xnfn.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xnfn.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg13 = 1000*(abs(@m.xrnfn.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrnfn.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xnfn = $&mg13"
-let mg14 = 1000*(abs(@m.xcore.xnsp.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xnsp.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg14 = 1000*(abs(@m.xrnsp.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrnsp.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xnsp = $&mg14"
-let mg15 = 1000*(abs(@m.xcore.xnsn.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xnsn.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg15 = 1000*(abs(@m.xrnsn.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrnsn.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xnsn = $&mg15"
-let mg16 = 1000*(abs(@m.xcore.xnca.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xnca.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg16 = 1000*(abs(@m.xrnca.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrnca.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xnca = $&mg16"
-let mg17 = 1000*(abs(@m.xcore.xncc.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xncc.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg17 = 1000*(abs(@m.xrncc.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrncc.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xncc = $&mg17"
-let mg18 = 1000*(abs(@m.xcore.xnct.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xnct.msky130_fd_pr__nfet_01v8[vdsat]))
+let mg18 = 1000*(abs(@m.xrnct.xm.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xrnct.xm.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_mv_xnct = $&mg18"
-let mg19 = 1000*(abs(@m.xcore.xpca.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xpca.msky130_fd_pr__pfet_01v8[vdsat]))
+let mg19 = 1000*(abs(@m.xrpca.xm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xrpca.xm.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "margin_mv_xpca = $&mg19"
-let mg20 = 1000*(abs(@m.xcore.xpcc.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xpcc.msky130_fd_pr__pfet_01v8[vdsat]))
+let mg20 = 1000*(abs(@m.xrpcc.xm.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xrpcc.xm.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "margin_mv_xpcc = $&mg20"
 let mn = mg0
 let mn = (mn+mg1-abs(mn-mg1))/2

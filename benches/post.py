@@ -4,18 +4,21 @@ Run by the sign-off tool after a deck (post = "python3 benches/post.py BENCH"); 
 prints "name = value" lines in the rows' units. Every figure comes from model/measure.py; a record that cannot give
 a figure (missing, truncated, too short) prints nothing and exits 1, so the row fails rather than passing.
 
-  channel     gain (signed, 40 Hz DFT of OUTP-OUTN over EPS-ENS, two whole periods from T0), gain_err_pct,
-              idd_ua (VDD current over the same whole periods), hold_pct (share of time SRF is high)
+  channel     gain (signed, 40 Hz DFT of OUTP-OUTN over EPS-ENS, one whole period from 2 ms), gain_err_pct,
+              idd_ua (VDD current over the same period), hold_pct (share of time SRF is high)
   offset      vos_uv: |mean(OUTP-OUTN)| over 8 whole chopping periods from 1 ms, divided by the gain of 10
   linearity   gain at +-1 mV and +-20 mV DC levels (each averaged over 4 whole chopping periods at the end of its
               window), gain_change_pct = 100 |G20/G1 - 1|
-  cmrr_chop   cmrr_db = 20 log10(10 * A_cm_in / A_out) at 50 Hz, one whole period from 2 ms
+  cmrr_chop   cmrr_db = 20 log10(10 * A_cm_in / A_out) at 50 Hz, one whole period from 2 ms; floor_db, the same with
+              A_out taken from the record without the common-mode tone (the transient's own floor)
   servo_chop  dv_mv: mean(OUTP-OUTN) with C_S at +10 mV minus the same with C_S at 0, 4 chopping periods from 1 ms
   clkgen      srf_width_us_min/max, srf_delay_ns_max (CLK8K rising edge to SRF), lead_ns_min (SRF rise to the first
               phase edge), gap_ns_min/max (non-overlap, both directions), edge_errors (missing or doubled SRF pulses
               or phase toggles, toggles while chopping is off, P1/P2 overlap)
   startup     t_us: last time the outputs are outside their settling band (differential 1 mV, common mode 10 mV around
-              the mean of the last 100 us), sampled while the SRF switches track
+              the mean of the last 100 us), sampled while the SRF switches track; refused unless the outputs end
+              within 5 mV of zero differential at a valid common mode and the clock runs (SRF pulses and P1 edges
+              in the last 500 us)
 """
 import math
 import os
@@ -28,6 +31,7 @@ from model.measure import MeasureError, period_mean, read_raw, tone, tone_gain  
 
 GAIN = 10.0
 FCHOP = 4000.0
+SETTLED_DIFF = 5e-3   # startup: |OUTP - OUTN| at the end, V
 
 
 def _rec(bench, name=None):
@@ -41,10 +45,10 @@ def _diff(d, a, b):
 def channel(d):
     t = d["time"].real
     t0, f = 2e-3, 40.0
-    g = tone_gain(t, _diff(d, "v(eps)", "v(ens)"), _diff(d, "v(outp)", "v(outn)"), f, t0, 2).real
-    idd = -period_mean(t, d["i(vdd)"].real, t0, 1 / f, 2)
+    g = tone_gain(t, _diff(d, "v(eps)", "v(ens)"), _diff(d, "v(outp)", "v(outn)"), f, t0, 1).real
+    idd = -period_mean(t, d["i(vdd)"].real, t0, 1 / f, 1)
     srf = d["v(x1.srf)"].real
-    hold = period_mean(t, (srf > 0.5 * srf.max()).astype(float), t0, 1 / f, 2)
+    hold = period_mean(t, (srf > 0.5 * srf.max()).astype(float), t0, 1 / f, 1)
     return {"gain": g, "gain_err_pct": 100 * abs(g / GAIN - 1), "idd_ua": 1e6 * idd, "hold_pct": 100 * hold}
 
 
@@ -69,7 +73,9 @@ def linearity(d):
     return {"gain_1mv": g1, "gain_20mv": g20, "gain_change_pct": 100 * abs(g20 / g1 - 1)}
 
 
-def cmrr_chop(d):
+def cmrr_chop(d, d_floor):
+    """CMRR from the record with the common-mode tone, and the same 50 Hz bin of the record without it (the floor
+    that the transient's own accuracy sets), both over one whole period from 2 ms."""
     t = d["time"].real
     vcm = 0.5 * (d["v(eps)"] + d["v(ens)"]).real
     vo = _diff(d, "v(outp)", "v(outn)")
@@ -77,8 +83,14 @@ def cmrr_chop(d):
     a_out = abs(tone(t, vo, 50.0, 2e-3, 1))
     if a_in < 1e-3:
         raise MeasureError("cmrr_chop: no common-mode tone at the input")
+    t_f = d_floor["time"].real
+    if abs(tone(t_f, 0.5 * (d_floor["v(eps)"] + d_floor["v(ens)"]).real, 50.0, 2e-3, 1)) > 1e-3 * a_in:
+        raise MeasureError("cmrr_chop: the floor record has a common-mode tone")
+    a_floor = abs(tone(t_f, _diff(d_floor, "v(outp)", "v(outn)"), 50.0, 2e-3, 1))
     a_out = max(a_out, 1e-12)
-    return {"cmrr_db": 20 * math.log10(GAIN * a_in / a_out), "vout_50hz_uv": 1e6 * a_out}
+    a_floor = max(a_floor, 1e-12)
+    return {"cmrr_db": 20 * math.log10(GAIN * a_in / a_out), "vout_50hz_uv": 1e6 * a_out,
+            "floor_db": 20 * math.log10(GAIN * a_in / a_floor), "floor_50hz_uv": 1e6 * a_floor}
 
 
 def servo_chop(d0, d1):
@@ -94,18 +106,32 @@ def startup(d):
     vd = _diff(d, "v(outp)", "v(outn)")
     vc = 0.5 * (d["v(outp)"] + d["v(outn)"]).real
     srf = d["v(x1.srf)"].real
+    p1 = d["v(x1.p1)"].real
     vdd = d["v(vdd)"].real
     tend = t[-1]
     if tend < 600e-6:
         raise MeasureError("startup: record shorter than 600 us")
     last = t >= tend - 100e-6
     fd, fc = vd[last].mean(), vc[last].mean()
-    track = (srf < 0.5 * vdd) & (vdd > 0.9 * vdd.max())
-    bad = track & ((np.abs(vd - fd) > 1e-3) | (np.abs(vc - fc) > 10e-3))
     if fc < 0.5 or fc > vdd.max() - 0.3:
         raise MeasureError(f"startup: outputs end at {fc:.3f} V common mode, not an operating point")
+    # with no input the servo nulls the output, so a settled channel ends near zero differential (whole chopping
+    # periods, so that the core's offset ripple averages out)
+    fd_mean = period_mean(t, vd, tend - 2 / FCHOP, 1 / FCHOP, 2)
+    if abs(fd_mean) > SETTLED_DIFF:
+        raise MeasureError(f"startup: outputs end at {1e3 * fd_mean:.1f} mV differential, not the nulled output")
+    # the clock must be running at the end: two SRF pulses a chopping period, P1 toggling
+    th = 0.5 * vdd.max()
+    window = tend - 500e-6
+    n_srf = sum(1 for x in _edges(t, srf, th, True) if x >= window)
+    n_p1 = sum(1 for x in _edges(t, p1, th, True) if x >= window) + \
+        sum(1 for x in _edges(t, p1, th, False) if x >= window)
+    if n_srf < 3 or n_p1 < 3:
+        raise MeasureError(f"startup: clock not running at the end ({n_srf} SRF pulses, {n_p1} P1 edges in 500 us)")
+    track = (srf < 0.5 * vdd) & (vdd > 0.9 * vdd.max())
+    bad = track & ((np.abs(vd - fd) > 1e-3) | (np.abs(vc - fc) > 10e-3))
     t_last = t[bad].max() if bad.any() else t[0]
-    return {"t_us": 1e6 * t_last, "vout_cm_v": fc}
+    return {"t_us": 1e6 * t_last, "vout_cm_v": fc, "vout_diff_mv": 1e3 * fd_mean}
 
 
 def _edges(t, v, th, rising):
@@ -180,9 +206,11 @@ def main(argv):
     try:
         if bench == "servo_chop":
             f = servo_chop(_rec(bench, "servo_chop0.raw"), _rec(bench, "servo_chop1.raw"))
+        elif bench == "cmrr_chop":
+            f = cmrr_chop(_rec(bench), _rec(bench, "cmrr_chop_floor.raw"))
         else:
-            f = {"channel": channel, "offset": offset, "linearity": linearity, "cmrr_chop": cmrr_chop,
-                 "startup": startup, "clkgen": clkgen}[bench](_rec(bench))
+            f = {"channel": channel, "offset": offset, "linearity": linearity, "startup": startup,
+                 "clkgen": clkgen}[bench](_rec(bench))
     except (MeasureError, KeyError) as e:
         print(f"post {bench}: {e}", file=sys.stderr)
         return 1

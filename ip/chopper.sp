@@ -4,7 +4,7 @@
 *   P2 high (P2B low):  A -> YB, B -> YA   (crossed)
 * P1 and P2 come non-overlapping from clkgen; with CHOP_EN = 0 P1 stays high and P2 low.
 * One leaf serves all three places, sized by parameters at the instance:
-*   input chopper   (G+/G- at ~0.7 V):        wn=2 wp=4   Ron ~0.35 k (tt) < 1 k budget; small for charge injection
+*   input chopper   (G+/G- at ~0.7 V):        wn=8 wp=4   NMOS-only at slow (PMOS off at 0.7 V): Ron ~1 k
 *   feedback chopper (S+/S- at 1.05-1.40 V):  wn=1 wp=2   carries only the servo's few uA into a low-impedance node
 *   demodulator      (T+/T- at 0.95-1.25 V):  wn=1 wp=2   drives srf_sw + 2 pF hold + 10 pF; Ron ~2 k << 1/(2 pi 12.5 us)
 * Ports: A B   side inputs (either direction: the gates are bilateral)

@@ -16,8 +16,9 @@
 *   TRIM0..TRIM4       gain trim code (TRIM4 MSB; 10000 is mid-range)
 .subckt gimchopina VDD VSS INP INN OUTP OUTN CSP CSN IBIAS CLK8K RST_N CHOP_EN SERVO_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-* input chopper: wn=2 wp=4 (Ron ~0.35 kOhm at 0.7 V, small charge injection into the 10 kOhm electrodes)
-XCHI INP INN GP GN P1 P1B P2 P2B VDD VSS chopper wn=2 wp=4
+* input chopper: at 0.7 V and 1.62 V, 0 C only the NMOS conducts (body effect leaves it ~0.1 V of overdrive), so
+* wn=8 keeps its Ron near 1 kOhm at slow; its charge injection lands inside the SRF hold
+XCHI INP INN GP GN P1 P1B P2 P2B VDD VSS chopper wn=8 wp=4
 * core; the voltage-feedback drains FPD/FND join the string ends FP/FN here (the loop-break port pair)
 XCORE GP GN SP SN FP FN FP FN
 + TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31

@@ -19,7 +19,7 @@
 *   Gain(k) = 1 + 2 R_tap/RL1 = 9.375 + 0.0405 k: 9.38 (k=0) .. 10.02 (k=16) .. 10.63 (k=31); LSB 0.41 % of gain.
 *
 * Common-mode feedback (design review R1): F_cm = S_cm - dV. S_cm is the RL1 centre tap SC. F_cm is sensed by two
-* 360 kOhm units from FP and FN to FC; IREF (0.75 uA from the bias block) flows into FC, so V(FC) = F_cm + dV with
+* 360 kOhm units from FP and FN to FC (the IREF port's node); IREF (0.75 uA from the bias block) flows into FC, so V(FC) = F_cm + dV with
 * dV = IREF * 180 kOhm = 0.135 V. The CMFB amplifier (5-transistor OTA, NMOS pair, FC against SC) sets the gate VCM
 * of the NM tail halves so that V(FC) = V(SC). Current in each RL2 half: dV / (RL2/2 + span) ~ 2.8 uA at every corner.
 * Currents through the sense units land in the F nodes and are sunk by MF: they do not pass through RL2, so they
@@ -35,8 +35,8 @@
 *   IBP      1 uA drawn out of the core (PMOS reference for the source-side sources)
 *   IREF     0.75 uA into the core (CMFB offset dV)
 *   VDD VSS
-* VDD current (tt): 2 x 7 uA (source-side sources) + 1 uA (Vds-hold replicas) + 1 uA (CMFB OTA) + 1 uA (IBP reference)
-* = ~17 uA; see doc/operating-point.md for the run that measured it.
+* VDD current (tt): 2 x 7 uA (source-side sources) + 1 uA (Vds-hold replicas) + 0.125 uA (CMFB OTA) + 1 uA (IBP
+* reference) = ~16 uA; see doc/operating-point.md for the run that measured it.
 .subckt ina_core GP GN SP SN FP FN FPD FND
 + TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15
 + TP16 TP17 TP18 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31
@@ -45,57 +45,51 @@
 + IBN IBP IREF VDD VSS
 
 *------------------------------------------------------------------ input devices (own wells tied to own source)
-* W=1000 L=0.18, nf=100: short and very wide for weak inversion (headroom, architecture 3) and gate area 180 um^2 for
-* flicker at 4 kHz. L=0.18 rather than 0.15: gds/gm 0.06 instead of 0.14 (the drain-hold's residue and the loop's
-* gain error scale with it) and more gm, for ~0.1 V more Vsg (S stays at or below 1.40 V at slow).
-XMIP DP GP SP SP sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=100 ad=145 as=145 pd=1100 ps=1100
-XMIN DN GN SN SN sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=100 ad=145 as=145 pd=1100 ps=1100
-* Vds-holding devices MH: W=1000 L=0.25 (same density as MI; L=0.18 for gm*ro ~16, which sets the impedance at X and so
-* the loop gain). Gate VH = G - Vgs(NF), from a source follower on each input gate, so D = G - Vgs(NF) + Vsg(MH)
+* W=1400 L=0.25, nf=140: short and very wide for weak inversion (headroom, architecture 3), gate area 350 um^2 for
+* flicker at 4 kHz. L=0.25 rather than 0.15-0.18: lower gds/gm (the drain-hold's residue and the loop's gain error
+* scale with it) for ~0.05 V more Vsg; S reaches ~1.45 V at slow with +50 mV offset, which leaves the source-side
+* device PS its least margin (op_core).
+XMIP DP GP SP SP sky130_fd_pr__pfet_01v8 w=1400 l=0.25 nf=140 ad=203 as=203 pd=1540 ps=1540
+XMIN DN GN SN SN sky130_fd_pr__pfet_01v8 w=1400 l=0.25 nf=140 ad=203 as=203 pd=1540 ps=1540
+* Vds-holding devices MH: W=1000 L=0.5: gm*ro of MH sets the impedance at X and so the loop gain (L=0.25 gave
+* 39 dB at fast, and a gain 0.75 % low there; L=0.5 gives ~55 dB). Gate VH = G - Vgs(NF), from a source follower on each input gate, so D = G - Vgs(NF) + Vsg(MH)
 * follows G (and so S) on each side: Vsd(MI) = Vgs(NF) - (Vsg(MH) - Vsg(MI)) ~0.15-0.35 V over the corners, held as the
 * signal and the common mode move (CMRR and gain: MI's gds/gm is 0.14 at L=0.15, so an unheld drain would cost
 * ~13 % of gain, varying with the corner). Body at S (shares MI's well).
-XMHP XP VHP DP SP sky130_fd_pr__pfet_01v8 w=1000 l=0.25 nf=100 ad=145 as=145 pd=1100 ps=1100
-XMHN XN VHN DN SN sky130_fd_pr__pfet_01v8 w=1000 l=0.25 nf=100 ad=145 as=145 pd=1100 ps=1100
+XMHP XP VHP DP SP sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=100 ad=145 as=145 pd=1100 ps=1100
+XMHN XN VHN DN SN sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=100 ad=145 as=145 pd=1100 ps=1100
 * followers NF: W=40 L=2 (gate area for flicker at 4 kHz), weak inversion at 1 uA, each in its own isolated p-well (deep n-well) with body at its
 * source, so the follower gain is ~0.99 (a body at VSS would give ~0.8 and leave 20 % of the drain swing unheld).
 * Noise at VH ~20 nV/rtHz reaches the input scaled by gds/gm of MI (0.14): ~3 nV/rtHz per side.
 XNFP VDD GP VHP VHP sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=44 ps=44
 XNFN VDD GN VHN VHN sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=44 ps=44
 * follower sinks, 1 uA each: NT's density (0.25 uA/um at L=4) and the reference's degeneration (24 kOhm)
-XNSP VHP VBN NSPS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSP VHP IBN NSPS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRSSP NSPS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.9
-XNSN VHN VBN NSNS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSN VHN IBN NSNS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRSSN NSNS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.9
 
 *------------------------------------------------------------------ source-side sources (7 uA each)
 * W=120 L=1: moderate inversion so Vsd(sat) ~0.1 V; gate area 120 um^2 for flicker at 4 kHz (only ~0.22-0.3 V above S at ss, 1.62 V); degenerated by 8 kOhm
 * (56 mV at 7 uA; issue of headroom at slow, design-review case 3): noise ~1 pA/rtHz, output resistance x(1+gm R).
 XRSP VDD PSP VDD sky130_fd_pr__res_high_po w=1.41 l=33.6
-XPSP SP VBP PSP VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=132 ps=132
+XPSP SP IBP PSP VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=132 ps=132
 XRSN VDD PSN VDD sky130_fd_pr__res_high_po w=1.41 l=33.6
-XPSN SN VBP PSN VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=132 ps=132
-* reference diode for VBP: 1 uA (drawn out through IBP), W and R scaled 1:7 from the sources
+XPSN SN IBP PSN VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=132 ps=132
+* reference diode on IBP: 1 uA drawn out by the bias block, W and R scaled 1:7 from the sources
 XRSB VDD PSB VDD sky130_fd_pr__res_high_po w=0.35 l=58.5
-XPSB VBP VBP PSB VDD sky130_fd_pr__pfet_01v8 w=17.1 l=1 nf=2 ad=2.5 as=2.5 pd=18.3 ps=18.3
-* IBP is the reference diode's drain: the bias block sinks 1 uA from it
-RWIBP VBP IBP 1
-CVBP VBP VDD 0.2p
-* (CVBP: wire load estimate of the VBP line to both sources; RWIBP: wire load estimate)
+XPSB IBP IBP PSB VDD sky130_fd_pr__pfet_01v8 w=17.1 l=1 nf=2 ad=2.5 as=2.5 pd=18.3 ps=18.3
 
 *------------------------------------------------------------------ NMOS reference (IBN = 1 uA in)
 * diode NB0 at 1 uA, W=4 L=4 and R x3: NT's density (0.25 uA per um of W at L=4)
 XNB0 IBN IBN NB0S VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRB0 NB0S VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.9
-RWVBN IBN VBN 1
-* (RWVBN: wire load estimate)
-CVBN VBN VSS 0.2p
 * cascode gate VCN: 0.5 uA into a long narrow diode NCB (two W=0.42 L=8 in series, as L=16 (the kit's bins stop
 * short of L=20), strong inversion: VCN sits ~0.4 V above the
 * cascode's Vgs, so the tail device NT stays saturated)
-* cascode-bias feed: 0.5 uA from the VBP line (half of the 1 uA reference diode: W/2, R x2)
+* cascode-bias feed: 0.5 uA from the IBP line (half of the 1 uA reference diode: W/2, R x2)
 XRCB VDD PCBS VDD sky130_fd_pr__res_high_po w=0.35 l=117.4
-XPCB VCN VBP PCBS VDD sky130_fd_pr__pfet_01v8 w=8.57 l=1 ad=2.5 as=2.5 pd=17.7 ps=17.7
+XPCB VCN IBP PCBS VDD sky130_fd_pr__pfet_01v8 w=8.57 l=1 ad=2.5 as=2.5 pd=17.7 ps=17.7
 XNCB VCN VCN NCBM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.15 as=0.15 pd=1.42 ps=1.42
 XNCB2 NCBM VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.15 as=0.15 pd=1.42 ps=1.42
 
@@ -113,35 +107,34 @@ XNTN YN VCM NTNS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=4.64 pd=36
 XRTN NTNS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=38.6
 
 *------------------------------------------------------------------ voltage-feedback devices
-* MF: W=10 L=1, weak/moderate inversion at ~3.2 uA: high gm (loop gain = gm(MF) x impedance at X) and Vgs ~0.5 V,
+* MF: W=30 L=1, weak/moderate inversion at ~3.2 uA: high gm (loop gain = gm(MF) x impedance at X) and Vgs ~0.5 V,
 * which puts X between the tail's headroom (~0.35 V) and D - Vsd(sat, MH) at every corner. Its noise is suppressed
 * by the loop.
 XMFP FPD XP VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=4 ad=4.35 as=4.35 pd=34 ps=34
 XMFN FND XN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=4 ad=4.35 as=4.35 pd=34 ps=34
-* compensation: dominant pole at X, 2 pF MIM each side to VSS
-XCCP XP VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62
-XCCN XN VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62
+* compensation: dominant pole at X, 12.8 pF MIM each side to VSS. The common-mode loop runs ~14 dB above the
+* differential one (RL1 carries no common-mode current), so its crossover, not the differential one, sets this value:
+* 7.7 pF left it ~1 MHz, among the poles at D, S and the buffer inputs at the taps.
+XCCP XP VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+XCCN XN VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
 *------------------------------------------------------------------ CMFB: FC against SC
 * sense units 360 kOhm from each F end to FC (w=0.35 l=387)
-XRFCP FP FC VSS sky130_fd_pr__res_high_po w=0.35 l=387
-XRFCN FN FC VSS sky130_fd_pr__res_high_po w=0.35 l=387
-RWIREF IREF FC 1
-* (RWIREF: wire load estimate)
+XRFCP FP IREF VSS sky130_fd_pr__res_high_po w=0.35 l=387
+XRFCN FN IREF VSS sky130_fd_pr__res_high_po w=0.35 l=387
 * OTA: NMOS pair W=1 L=4 at 0.5 uA each (gates at 0.95-1.35 V; a Vgs high enough to leave the tail node ~0.1 V
-* below the PMOS diode at slow), tail 1 uA from VBN, PMOS mirror load
-XNCA VCMO FC CT VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* below the PMOS diode at slow), tail 0.125 uA from IBN (1/8: a weak CMFB path keeps its crossover below the
+* voltage-feedback path's), PMOS mirror load
+XNCA VCM IREF CT VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNCC VBPC SC CT VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNCT CT VBN NCTS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRCT NCTS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=101
+XNCT CT IBN NCTS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRCT NCTS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=199.2
 * PMOS load W=40 L=0.5 (Vsg ~0.85 V at slow; L=1 needed 1.04 V and left the pair no Vds with gates at 1.34 V): diode on the SC side, output VCM on the FC side (FC up -> VCM down -> tail down -> F down)
 XPCC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44 ps=44
-XPCA VCMO VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44 ps=44
-* CMFB compensation: 5 pF at the OTA output VCMO: the CMFB path holds two integrating poles (VCMO and X), so it
+XPCA VCM VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=44 ps=44
+* CMFB compensation: 5 pF at the OTA output VCM: the CMFB path holds two integrating poles (VCM and X), so it
 * must hand over to the voltage-feedback path well below the common-mode crossover (1 pF gave 21 deg)
-XCCM VCMO VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-RWVCM VCMO VCM 1
-* (RWVCM: wire load estimate of the VCM line to both tails)
+XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 *------------------------------------------------------------------ gain string
 XRL1A SP SC1 VSS ina_core_ru
@@ -156,13 +149,6 @@ XHP SP TP0 FP TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15
 + TP16 TP17 TP18 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31 VSS ina_core_half
 XHN SN TN0 FN TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15
 + TN16 TN17 TN18 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29 TN30 TN31 VSS ina_core_half
-* wire load estimates on the high-impedance and source nodes
-CWXP XP VSS 20f
-CWXN XN VSS 20f
-CWSP SP VSS 50f
-CWSN SN VSS 50f
-CWFP FP VSS 50f
-CWFN FN VSS 50f
 .ends ina_core
 
 * one unit resistor RU = 1.25 kOhm (w=2.85 l=9.7; body 0.39 % sigma mismatch), body to VSS
@@ -247,6 +233,7 @@ XS3 U2 U3 SUB ina_core_ru
 XS4 U3 U4 SUB ina_core_ru
 XS5 U4 U5 SUB ina_core_ru
 XS6 U5 T31 SUB ina_core_ru
-RWF T31 F 1
-* (RWF: wire load estimate from the last tap to the F port)
+* link from the last tap to the F port (~0.25 kOhm, outside the gain path: taps carry no current). A netlist
+* cannot join two ports, so the tap port T31 and the string port F stay apart through a short unit.
+XL T31 F SUB sky130_fd_pr__res_high_po w=2.85 l=1
 .ends ina_core_half

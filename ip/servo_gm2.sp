@@ -1,32 +1,35 @@
 * servo_gm2: class-AB transconductor of the DC servo, Vc = V(CSP)-V(CSN) to a differential current.
 * Each input drives a flipped-voltage-follower node X (X = input - Vgs(M1), M1 at a fixed 0.2 uA); R2 sits
-* between the two X nodes, so its current is Vc/R2 and Gm2 ~ 1/R2 tracks res_high_po.
-* The follower loop (M1 -> Y -> level shift MF -> B) drives X through a push-pull pair (PMOS push MPX, NMOS pull
-* MNX); the same gates drive an identical output pair (MPO, MNO), so each output's net current equals its X
-* pair's net current = +/-Vc/R2. MNSX returns M1's current at X, so push = pull at rest.
-* Class AB: pull gate B and push-control gate K form a translinear loop, Vgs(MNX) + Vgs(MNPC) = Vgs(D1) + Vgs(D2),
-* so pull*push stays constant (~0.06 uA each at rest); the push control is limited by MF's 0.1 uA, i.e. ~10 uA.
-* Input window: the pins must stay within about 0.55-0.65 V (low pin) and 1.25-1.6 V (high pin); servo_gm1
-* holds the higher pin at 1.20-1.39 V, so Vc = +/-0.5 V is inside at every corner.
+* between the two X nodes, so its current is Vc/R2. The follower loop (M1 -> Y -> level shift MF -> B) drives X
+* through one push-pull unit (PMOS push MPX, NMOS pull MNX); the same gates drive two equal units at the output, so
+* each output carries twice its X pair's net current, +-2 Vc/R2. The halved replica keeps the servo current from
+* being drawn twice from VDD. MNSX returns M1's current at X, so push = pull at rest.
+* Class AB: pull gate B and push-control gate K form a translinear loop, Vgs(MNX) + Vgs(MNPC) = Vgs(D1) + Vgs(D2);
+* the push control is limited by MNF's 0.2 uA.
+* The follower loop's gain grows with the class-AB current (the pull or push gm), so Y carries CY with a series
+* resistor RZ: the zero keeps the margin at full current, where the crossover moves from ~55 kHz to 1.5-11 MHz.
+* VDD current at Vc = 0 about 1.1 uA (tt, DC sweep less servo_gm1's share).
 * Ports:
-*   CSP, CSN  in   servo capacitor pins (higher pin at servo_gm1's level, 1.2-1.4 V), Vc up to +/-0.6 V
+*   CSP, CSN  in   servo capacitor pins (higher pin at servo_gm1's level, 1.2-1.4 V), Vc up to +-0.6 V
 *   IOP, ION  out  current out of IOP = current into ION = Gm2*Vc (Vc > 0 sources from IOP); nodes 1.05-1.45 V
 *   SEN       in   CMOS level, 1 = enabled, 0 = push and pull gates off (outputs high impedance)
 *   IB        in   0.25 uA into the pin (bias block), sunk by the diode MNB
 *   VDD, VSS  supplies
-* Current from VDD (excluding IB), Vc = 0: 1.19 uA tt, 1.14 uA ss, 1.20 uA ff; 0.55-0.58 uA with SEN = 0.
-* Simulated (ngspice 45; tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C; pins as servo_gm1 holds them):
-*   bench        what                                              tt          ss          ff
-*   gm2_dc       Gm2 at Vc = 0 (outputs at 1.2 / 1.45 V)            14.1/14.2   14.5/14.6   13.4/13.5 uS
-*   gm2_dc       incremental Gm2 at +/-5.6 uA (Vc ~ +/-0.40 V)      13.8-14.1   10.9-11.3   13.1-13.5 uS
-*   gm2_dc       output at Vc = +/-0.5 V (1.45 V)                   6.9-7.2     6.4-6.5     6.6-6.9 uA
-*   gm2_dc       IOP+ION, |Vc| <= 0.5 V (1.45 V); at |Vc| = 0.6 V   -0.24/-0.33 -0.16/-0.11 -0.27/-1.25 uA
-*   gm2_off      SEN = 0 leakage, Vc = +/-0.6 V, outputs 1.05/1.45 V 5 pA        1.6 pA      67 pA
-*   gm2_noise    output current noise, IOP into 1.2 V: 10 Hz / 1 kHz  27 / 3.9    27 / 3.9    27 / 3.9 pA/rtHz
-*                (target 1 pA/rtHz at 10 Hz not met: M1 flicker ~11 pA a side, bias mirror flicker ~20 pA)
-*   gm2_step     Vc step 0.3 / 0.45 V: overshoot, settles < 100 us    13% / 1%    2% / 6%     17% / 5%
-*   servo_pair_tran  gm1 + C_S + gm2, +1 mV on gm1: dVc/dt = Gm1*1mV/1uF and the right IOP sign at all corners
+* Simulated (ngspice 45, schematic; tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C; pins held by servo_gm1, outputs
+* into 1.2 V through the held feedback chopper):
+*   bench                  what                                         tt         ss         ff
+*   loop_gm2 (DC sweep)    output at Vc = +-0.4 V                      5.6-5.9    5.1-5.3    6.2-6.6  uA
+*   loop_gm2 (DC sweep)    output at Vc = +-0.5 V                      7.0-7.3    6.3-6.6    7.8-8.3  uA
+*   loop_gm2 (DC sweep)    IOP+ION at Vc = +-0.5 V                      0.38       0.29       0.47    uA
+*   loop_gm2               follower loop margin, worst of ten loops     70         71         69      deg
+*   servo_noise            output noise per side, 10 Hz / 4 kHz         45/3.9     40/3.4     52/4.5  pA/rtHz
 .subckt servo_gm2 CSP CSN IOP ION SEN IB VDD VSS
+XCORE CSP CSN IOP ION YP YN YP YN SEN IB VDD VSS servo_gm2_core
+.ends servo_gm2
+
+* core with each follower loop's level-shift gate (GFP/GFN) on its own port, so a bench can break that loop
+* between Y and the gate; servo_gm2 ties them
+.subckt servo_gm2_core CSP CSN IOP ION YP YN GFP GFN SEN IB VDD VSS
 * ---- enable: SENB = not SEN
 XMPI SENB SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, static
 XMNI SENB SEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, static
@@ -40,46 +43,62 @@ XMNPB1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XMNPB2 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units: 0.1 uA feed of the PMOS reference
 XMPB1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS reference diode, 2 units of 1/4
 XMPB2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS reference diode, 2 units of 1/4
-* translinear reference of the class-AB loop: K = Vgs(D2) + Vgs(D1) at Is = 20 nA
+* translinear reference of the class-AB loop: K = Vgs(D2) + Vgs(D1) at Is = 50 nA
 XMPS K PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Is = 50 nA, 1 unit
-XD2 K K KM VSS sky130_fd_pr__nfet_01v8 w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ replica of MNPC; W sets the rest current
-XD1 KM KM VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ replica of the pull devices (W=40)
+XD2 K K KM VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ replica of MNPC; W sets the rest current
+XD1 KM KM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the pull unit
 XMNSK K SENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ SEN=0: K to VSS
 * ---- two identical halves; R2 between their X nodes sets Gm2
-XHP CSP IOP XP SEN SENB IB PB K VDD VSS servo_gm2_half
-XHN CSN ION XN SEN SENB IB PB K VDD VSS servo_gm2_half
-XR2 XP XN VSS sky130_fd_pr__res_high_po w=0.69 l=124 $ R2 ~ 64 k with the follower loops: Gm2 ~ 14 uS, 5.6 uA at Vc ~ 0.4 V
-.ends servo_gm2
+XHP CSP IOP XP YP GFP SEN SENB IB PB K VDD VSS servo_gm2_half
+XHN CSN ION XN YN GFN SEN SENB IB PB K VDD VSS servo_gm2_half
+XR2 XP XN VSS sky130_fd_pr__res_high_po w=0.69 l=248 $ ~128 kOhm: Gm2 = 2/R2 ~ 14 uS at the outputs
+.ends servo_gm2_core
 
 * one half: input IN, output OUT, follower node X
-.subckt servo_gm2_half IN OUT X SEN SENB IB PB K VDD VSS
-XM1 Y IN X VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower; 80 um^2 for flicker; weak inversion at 0.2 uA
-XMPT1 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I1 = 0.2 uA into Y, 4 units
-XMPT2 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I1 = 0.2 uA into Y, 4 units
-XMPT3 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I1 = 0.2 uA into Y, 4 units
-XMPT4 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I1 = 0.2 uA into Y, 4 units
-XMNSX1 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units: returns M1's 0.2 uA at X, so push = pull at rest
-XMNSX2 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units: returns M1's 0.2 uA at X, so push = pull at rest
-XMNSX3 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units: returns M1's 0.2 uA at X, so push = pull at rest
-XMNSX4 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units: returns M1's 0.2 uA at X, so push = pull at rest
-XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ ~5 pF: dominant pole of the follower loop (below the B-node pole)
-XMF VDD Y B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ level shift Y -> B; small W/L for a large Vgs: keeps M1 saturated at full push
-XMNF1 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units, 0.1 uA: limits the push control to 0.1 uA (push max 10 uA)
-XMNF2 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units, 0.1 uA: limits the push control to 0.1 uA (push max 10 uA)
-XMNPC A K B VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ push control: Vgs(MNPC) = K - B (translinear)
-XMPD A A VDD_D VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ push mirror input, 1:100 to MPX/MPO
-XRPD VDD VDD_D VSS sky130_fd_pr__res_high_po w=0.35 l=535 $ 500 k: same 30 mV drop at 60 nA as 5 k at 6 uA
-* X pair (closes the follower loop) and output pair (copy), equal devices with equal degeneration
-XMPX X A VDD_X VDD sky130_fd_pr__pfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ push, 6-8 uA with Vsd ~0.15 V
-XRPX VDD VDD_X VSS sky130_fd_pr__res_high_po w=2.85 l=42 $ 5 k degeneration (30 mV at 6 uA)
-XMNX X B VSS_X VSS sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ pull, 6-8 uA
-XRNX VSS_X VSS VSS sky130_fd_pr__res_high_po w=2.85 l=127 $ 15 k: raises ro so the copy tracks at other Vds; 90 mV at 6 uA
-XMPO OUT A VDD_O VDD sky130_fd_pr__pfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ output push, copy of MPX
-XRPO VDD VDD_O VSS sky130_fd_pr__res_high_po w=2.85 l=42 $ 5 k, as XRPX
-XMNO OUT B VSS_O VSS sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ output pull, copy of MNX
-XRNO VSS_O VSS VSS sky130_fd_pr__res_high_po w=2.85 l=127 $ 15 k, as XRNX
-* enable: SEN=0 pulls A to VDD and B to VSS (push and pull off)
-XMPSA A SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ SEN=0: push off
-XMNSB B SENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ SEN=0: pull off
-XMNSY Y SENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ SEN=0: Y low, so MF does not feed the B switch
+.subckt servo_gm2_half IN OUT X Y G SEN SENB IB PB K VDD VSS
+* FOLLOWER
+XM1 Y IN X VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPT1 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT2 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT3 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT4 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSX1 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSX2 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSX3 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSX4 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRZ Y YC VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ ~140 kOhm, zero near the full-current crossover
+XCY YC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ ~1.8 pF
+
+* LEVEL SHIFT
+XMF VDD G B VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF1 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF2 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF3 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF4 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PUSH CONTROL
+XMNPC A K B VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD A A VDD_D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRPD VDD VDD_D VSS sky130_fd_pr__res_high_po w=0.35 l=856
+
+* X PAIR, ONE UNIT
+XMPX X A VDD_X VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRPX VDD VDD_X VSS sky130_fd_pr__res_high_po w=0.69 l=20
+XMNX X B VSS_X VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNX VSS_X VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40
+
+* OUTPUT PAIR, TWO UNITS
+XMPO1 OUT A VDD_O1 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRPO1 VDD VDD_O1 VSS sky130_fd_pr__res_high_po w=0.69 l=20
+XMPO2 OUT A VDD_O2 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRPO2 VDD VDD_O2 VSS sky130_fd_pr__res_high_po w=0.69 l=20
+XMNO1 OUT B VSS_O1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNO1 VSS_O1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40
+XMNO2 OUT B VSS_O2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNO2 VSS_O2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40
+
+* ENABLE
+XMPSA A SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNSB B SENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNSY Y SENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends servo_gm2_half

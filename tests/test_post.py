@@ -22,7 +22,7 @@ post = _load("benches/post.py", "post")
 pick_code = _load("trim/pick_code.py", "pick_code")
 
 
-def channel_record(gain, t_end=0.053, n=40001, swap=False):
+def channel_record(gain, t_end=0.028, n=40001, swap=False):
     t = np.linspace(0, t_end, n)
     vin = 1e-3 * np.sin(2 * np.pi * 40 * t)
     vout = gain * vin
@@ -49,7 +49,7 @@ def test_channel_swapped_outputs_give_negative_gain():
 
 def test_channel_short_record_fails():
     with pytest.raises(MeasureError):
-        post.channel(channel_record(10.0, t_end=0.03))
+        post.channel(channel_record(10.0, t_end=0.02))
 
 
 def test_offset_known_value_and_sign():
@@ -88,27 +88,67 @@ def test_servo_chop_difference_and_order():
     assert abs(post.servo_chop(b, a)["dv_mv"] - 10.0) < 1e-6
 
 
-def test_cmrr_chop_known_ratio():
+def cmrr_record(cm_peak, out_peak):
     t = np.linspace(0, 22.01e-3, 44021)
-    vcm = 0.05 * np.sin(2 * np.pi * 50 * t)
-    vo = 5e-6 * np.sin(2 * np.pi * 50 * t)          # 10 x 50 mV / 5 uV = 1e5: 100 dB
-    d = {"time": t, "v(eps)": 0.7 + vcm, "v(ens)": 0.7 + vcm, "v(outp)": 1.1 + vo / 2, "v(outn)": 1.1 - vo / 2}
-    assert abs(post.cmrr_chop(d)["cmrr_db"] - 100.0) < 0.05
+    vcm = cm_peak * np.sin(2 * np.pi * 50 * t)
+    vo = out_peak * np.sin(2 * np.pi * 50 * t) + 1e-3 * np.sign(np.sin(2 * np.pi * 4000 * t))
+    return {"time": t, "v(eps)": 0.7 + vcm, "v(ens)": 0.7 + vcm, "v(outp)": 1.1 + vo / 2, "v(outn)": 1.1 - vo / 2}
+
+
+def test_cmrr_chop_known_ratio_and_floor():
+    f = post.cmrr_chop(cmrr_record(0.05, 5e-6), cmrr_record(0.0, 0.5e-6))
+    assert abs(f["cmrr_db"] - 100.0) < 0.05         # 10 x 50 mV / 5 uV = 1e5
+    assert abs(f["floor_db"] - 120.0) < 0.05        # 10 x 50 mV / 0.5 uV
+    with pytest.raises(MeasureError):
+        post.cmrr_chop(cmrr_record(0.0, 5e-6), cmrr_record(0.0, 0.5e-6))      # no tone
+    with pytest.raises(MeasureError):
+        post.cmrr_chop(cmrr_record(0.05, 5e-6), cmrr_record(0.05, 0.5e-6))    # records swapped or both toned
+
+
+def startup_record(diff=0.0, clock=True):
+    t = np.linspace(0, 1e-3, 20001)
+    vdd = np.minimum(t / 20e-6, 1.0) * 1.8
+    vc = np.where(t < 300e-6, 0.5 * t / 300e-6, 1.1)
+    run = clock & (t > 50e-6)
+    srf = np.where(run & ((t % 125e-6) < 12.5e-6), 1.8, 0.0)
+    p1 = np.where(run & ((t % 250e-6) < 125e-6), 1.8, 0.0)
+    return {"time": t, "v(outp)": vc + diff / 2, "v(outn)": vc - diff / 2, "v(x1.srf)": srf, "v(x1.p1)": p1,
+            "v(vdd)": vdd}
 
 
 def test_startup_time_and_refusals():
-    t = np.linspace(0, 1e-3, 10001)
-    vdd = np.minimum(t / 20e-6, 1.0) * 1.8
-    vc = np.where(t < 300e-6, 0.5 * t / 300e-6, 1.1)
-    d = {"time": t, "v(outp)": vc, "v(outn)": vc, "v(x1.srf)": 0 * t, "v(vdd)": vdd}
+    d = startup_record()
     f = post.startup(d)
     assert 290 < f["t_us"] < 301
+    t = d["time"]
     d_short = {k: v[t < 0.5e-3] for k, v in d.items()}
     with pytest.raises(MeasureError):
         post.startup(d_short)
     d_dead = dict(d, **{"v(outp)": 0 * t, "v(outn)": 0 * t})
     with pytest.raises(MeasureError):
         post.startup(d_dead)                        # outputs stuck at ground are no operating point
+
+
+def test_startup_refuses_railed_and_clockless_records():
+    for diff in (-0.5, 0.5):
+        with pytest.raises(MeasureError):
+            post.startup(startup_record(diff=diff))  # railed at +-0.5 V differential, however still
+    assert abs(post.startup(startup_record(diff=2e-3))["vout_diff_mv"] - 2.0) < 1e-6
+    with pytest.raises(MeasureError):
+        post.startup(startup_record(clock=False))    # no SRF pulses, no P1 edges
+    with pytest.raises(KeyError):
+        d = startup_record()
+        del d["v(x1.p1)"]
+        post.startup(d)
+
+
+def test_sweep_log_needs_all_32_gains():
+    log = "".join(f"gain_c{c:02d} = {9.4 + 0.04 * c:.5f}\n" for c in range(32))
+    assert abs(pick_code.parse(log)[17] - 10.08) < 1e-9
+    with pytest.raises(ValueError):
+        pick_code.parse(log.replace("gain_c31 = 10.64000\n", ""))       # a code missing
+    with pytest.raises(ValueError):
+        pick_code.parse("gain_c00 = nan-ish\n")                        # garbled
 
 
 def test_pick_code_closest_in_both_orders():

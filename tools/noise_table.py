@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Writes doc/noise-budget.md: the core's input-referred noise at 4 kHz, device by device, at each corner.
 
-For each corner it runs the noise bench through the sign-off tool (signoff sim signoff/gimchopina.toml noise
---corner C), then reruns the deck that the tool wrote (build/.../noise/C/run.sp) with a .noise at 4 kHz only and every
+For each corner it runs the noise bench through the sign-off tool on the schematic core (signoff sim
+signoff/gimchopina.toml noise --corner C --schematic: the extracted core splits and renumbers its devices), then
+reruns the deck that the tool wrote (build/.../noise/C/run.sp) with a .noise at 4 kHz only and every
 contribution written out, and divides each device's output noise by the gain. Usage: python3 tools/noise_table.py
 """
 import math
@@ -28,18 +29,18 @@ GROUPS = [  # (label, regex on the contribution's name)
     ("tail cascodes NC", r"xcore\.xnc[pn]\."),
     ("input chopper switches", r"xchi\."),
     ("trim selector", r"xtrim\."),
-    ("buffers (load)", r"xbuf[pn]\."),
+    ("buffers srf_buf (in the chopped path)", r"xbuf[pn]\."),
 ]
 
 
 def run(corner):
-    subprocess.run(["signoff", "sim", "signoff/gimchopina.toml", "noise", "--corner", corner], cwd=ROOT,
+    subprocess.run(["signoff", "sim", "signoff/gimchopina.toml", "noise", "--corner", corner, "--schematic"], cwd=ROOT,
                    check=True, capture_output=True, text=True, timeout=1800)
     d = os.path.join(ROOT, "build", "signoff", "gimchopina.sim.noise", "spec", "noise", corner)
     deck = open(os.path.join(d, "run.sp")).read()
-    if "noise v(top,ton) vd lin 41 3k 5k" not in deck:
+    if "noise v(bop,bon) vd lin 41 3k 5k" not in deck:
         raise SystemExit("noise_table: the noise bench's .noise line changed; update this tool")
-    deck = deck.replace("noise v(top,ton) vd lin 41 3k 5k", "noise v(top,ton) vd lin 1 4k 4k 1")
+    deck = deck.replace("noise v(bop,bon) vd lin 41 3k 5k", "noise v(bop,bon) vd lin 1 4k 4k 1")
     deck = deck.replace("setplot noise1", "setplot noise1\nwrite nb.raw all")
     with open(os.path.join(d, "run_nb.sp"), "w") as fh:
         fh.write(deck)
@@ -92,10 +93,11 @@ def main():
             rows.setdefault(label, {})[c] = v
     out = ["# Input-referred noise of the core at 4 kHz, device by device",
            "",
-           "Written by tools/noise_table.py from the noise bench (schematic, choppers held, trim_tap at the typical",
-           "code, buffers as load), one .noise point at 4 kHz per corner. Each entry is the rms sum of the group's",
-           "contributions referred to the input in nV/rtHz; the groups add in quadrature to the total. The row",
-           "noise averages 3 to 5 kHz, so its figure differs a little from the 4 kHz total here.",
+           "Written by tools/noise_table.py from the noise bench (schematic core, choppers held, trim_tap at the",
+           "typical code, read after the buffers), one .noise point at 4 kHz per corner. Each entry is the rms sum",
+           "of the group's contributions referred to the input in nV/rtHz; the groups add in quadrature to the total.",
+           "The row noise averages 3 to 5 kHz on the extracted core, so its figure differs a little from the 4 kHz",
+           "total here.",
            f"Run: tools/noise_table.py on commit {commit()} (`signoff sim ... noise` at each corner, then the 4 kHz rerun).",
            "",
            "| group | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]

@@ -1,5 +1,5 @@
 trim sweep: .ac gain of the whole channel at 40 Hz for each of the 32 trim codes, choppers held
-* Read by trim/pick_code.py (which adds the kit's models for the corner and the leaf cells). RST_N is held low, so
+* Run by trim/pick_code.py through the sign-off tool (bench trim_sweep, typical corner). RST_N is held low, so
 * clkgen holds P1 and the outputs track; 1 V differential .ac through the 10 kOhm electrodes; gain = |OUTP - OUTN|.
 .param tone_dm=0 tone_cm=0 ftone=40 vos_e=0 chop_en=1 servo_en=1 t_rst=1 ac_dm=1 ac_cm=0
 .param cs_pre=0 vcs_cm=1.3 t_pre=5u st1=0 st2=0 st3=0 st4=0 ts1=1 ts2=2 ts3=3
