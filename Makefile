@@ -27,7 +27,7 @@ pytest:
 	$(PY) -m pytest -q tests
 
 layout:
-	$(or $(PYTHON_EXE),$(PY)) layout/ina_core.py
+	$(PY) layout/ina_core.py
 
 # Magic's netlist of the drawn core, its fingers merged into one device each (tools/merge_fingers.py); the
 # channel benches simulate this one

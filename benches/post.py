@@ -9,8 +9,9 @@ a figure (missing, truncated, too short) prints nothing and exits 1, so the row 
   offset      vos_uv: |mean(OUTP-OUTN)| over 8 whole chopping periods from 1 ms, divided by the gain of 10
   linearity   gain at +-1 mV and +-20 mV DC levels (each averaged over 4 whole chopping periods at the end of its
               window), gain_change_pct = 100 |G20/G1 - 1|
-  cmrr_chop   cmrr_db = 20 log10(10 * A_cm_in / A_out) at 50 Hz, one whole period from 2 ms; floor_db, the same with
-              A_out taken from the record without the common-mode tone (the transient's own floor)
+  cmrr_chop   cmrr_db = 20 log10(10 * A_cm_in / A_out) at 50 Hz, one whole period from 2 ms, with A_out the 50 Hz bin
+              of the record with the common-mode tone less that of the same sample's record without it; floor_db,
+              the same ratio with the toneless record's bin alone (the drift and numerical floor)
   servo_chop  dv_mv: mean(OUTP-OUTN) with C_S at +10 mV minus the same with C_S at 0, 4 chopping periods from 1 ms
   clkgen      srf_width_us_min/max, srf_delay_ns_max (CLK8K rising edge to SRF), lead_ns_min (SRF rise to the first
               phase edge), gap_ns_min/max (non-overlap, both directions), edge_errors (missing or doubled SRF pulses
@@ -74,23 +75,24 @@ def linearity(d):
 
 
 def cmrr_chop(d, d_floor):
-    """CMRR from the record with the common-mode tone, and the same 50 Hz bin of the record without it (the floor
-    that the transient's own accuracy sets), both over one whole period from 2 ms."""
+    """CMRR at 50 Hz from two records of one sample, with and without the common-mode tone, over one whole period
+    from 2 ms. Both carry the same slow drift of the output while the servo settles the sample's offset (C_S starts
+    at 0), which alone fills the 50 Hz bin; the tone's own part is the difference of the two bins (the DFT is
+    linear), and floor_db is the bin of the toneless record."""
     t = d["time"].real
     vcm = 0.5 * (d["v(eps)"] + d["v(ens)"]).real
-    vo = _diff(d, "v(outp)", "v(outn)")
     a_in = abs(tone(t, vcm, 50.0, 2e-3, 1))
-    a_out = abs(tone(t, vo, 50.0, 2e-3, 1))
     if a_in < 1e-3:
         raise MeasureError("cmrr_chop: no common-mode tone at the input")
     t_f = d_floor["time"].real
     if abs(tone(t_f, 0.5 * (d_floor["v(eps)"] + d_floor["v(ens)"]).real, 50.0, 2e-3, 1)) > 1e-3 * a_in:
         raise MeasureError("cmrr_chop: the floor record has a common-mode tone")
-    a_floor = abs(tone(t_f, _diff(d_floor, "v(outp)", "v(outn)"), 50.0, 2e-3, 1))
-    a_out = max(a_out, 1e-12)
-    a_floor = max(a_floor, 1e-12)
-    return {"cmrr_db": 20 * math.log10(GAIN * a_in / a_out), "vout_50hz_uv": 1e6 * a_out,
-            "floor_db": 20 * math.log10(GAIN * a_in / a_floor), "floor_50hz_uv": 1e6 * a_floor}
+    b_on = tone(t, _diff(d, "v(outp)", "v(outn)"), 50.0, 2e-3, 1)
+    b_off = tone(t_f, _diff(d_floor, "v(outp)", "v(outn)"), 50.0, 2e-3, 1)
+    a_tone = max(abs(b_on - b_off), 1e-12)
+    return {"cmrr_db": 20 * math.log10(GAIN * a_in / a_tone), "vout_50hz_uv": 1e6 * a_tone,
+            "floor_db": 20 * math.log10(GAIN * a_in / max(abs(b_off), 1e-12)), "floor_50hz_uv": 1e6 * abs(b_off),
+            "cmrr_single_db": 20 * math.log10(GAIN * a_in / max(abs(b_on), 1e-12))}
 
 
 def servo_chop(d0, d1):

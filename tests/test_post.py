@@ -88,21 +88,29 @@ def test_servo_chop_difference_and_order():
     assert abs(post.servo_chop(b, a)["dv_mv"] - 10.0) < 1e-6
 
 
-def cmrr_record(cm_peak, out_peak):
+def cmrr_record(cm_peak, out_peak, drift=0.0):
     t = np.linspace(0, 22.01e-3, 44021)
     vcm = cm_peak * np.sin(2 * np.pi * 50 * t)
-    vo = out_peak * np.sin(2 * np.pi * 50 * t) + 1e-3 * np.sign(np.sin(2 * np.pi * 4000 * t))
+    vo = out_peak * np.sin(2 * np.pi * 50 * t) + 1e-3 * np.sign(np.sin(2 * np.pi * 4000 * t)) + drift * t
     return {"time": t, "v(eps)": 0.7 + vcm, "v(ens)": 0.7 + vcm, "v(outp)": 1.1 + vo / 2, "v(outn)": 1.1 - vo / 2}
 
 
 def test_cmrr_chop_known_ratio_and_floor():
     f = post.cmrr_chop(cmrr_record(0.05, 5e-6), cmrr_record(0.0, 0.5e-6))
-    assert abs(f["cmrr_db"] - 100.0) < 0.05         # 10 x 50 mV / 5 uV = 1e5
+    # the tone's part is 5 uV - 0.5 uV in phase: 10 x 50 mV / 4.5 uV
+    assert abs(f["cmrr_db"] - 20 * np.log10(0.5 / 4.5e-6)) < 0.05
     assert abs(f["floor_db"] - 120.0) < 0.05        # 10 x 50 mV / 0.5 uV
     with pytest.raises(MeasureError):
         post.cmrr_chop(cmrr_record(0.0, 5e-6), cmrr_record(0.0, 0.5e-6))      # no tone
     with pytest.raises(MeasureError):
         post.cmrr_chop(cmrr_record(0.05, 5e-6), cmrr_record(0.05, 0.5e-6))    # records swapped or both toned
+
+
+def test_cmrr_chop_removes_the_common_drift():
+    # a 20 mV/s drift in both records fills the 50 Hz bin with ~100 uV; the tone's 5 uV must still read 100 dB
+    f = post.cmrr_chop(cmrr_record(0.05, 5e-6, drift=0.02), cmrr_record(0.0, 0.0, drift=0.02))
+    assert abs(f["cmrr_db"] - 100.0) < 0.05
+    assert f["floor_db"] < 80 and f["cmrr_single_db"] < 80
 
 
 def startup_record(diff=0.0, clock=True):

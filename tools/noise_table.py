@@ -9,6 +9,7 @@ contribution written out, and divides each device's output noise by the gain. Us
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -44,6 +45,11 @@ def run(corner):
     deck = deck.replace("setplot noise1", "setplot noise1\nwrite nb.raw all")
     with open(os.path.join(d, "run_nb.sp"), "w") as fh:
         fh.write(deck)
+    # the tool's ngspice settings (.spiceinit) sit in the run's spice/ folder; ngspice reads them from its cwd
+    init = os.path.join(ROOT, "build", "signoff", "gimchopina.sim.noise", "spice", ".spiceinit")
+    if not os.path.exists(init):
+        raise SystemExit(f"noise_table: no {init}")
+    shutil.copy(init, os.path.join(d, ".spiceinit"))
     p = subprocess.run(["ngspice", "-b", "run_nb.sp"], cwd=d, capture_output=True, text=True, timeout=1800)
     if p.returncode != 0:
         raise SystemExit(f"noise_table: ngspice failed at {corner}")

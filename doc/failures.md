@@ -29,6 +29,25 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
 - **The kit's model bins stop short of L = 20 for a 0.42 µm NMOS** (Pclm < 0 at ss: fatal parameter check). Fix: two
   W/L = 0.42/8 devices in series.
 
+- **Gain 0.75 % low at fast (loop gain 45 / 50 / 39 dB at tt / slow / fast, loop_core t0_db).** Cause: the impedance
+  at X is set by the drain-hold device (gm·ro ≈ 23 at fast) over the input device's ro. Attempts, schematic, each with
+  loop_core and loop_cmfb at the three corners:
+  1. MH L = 0.5: +10 dB everywhere, but the common-mode margin fell to 41.5° at fast; MH L = 0.35 gave 42.7°.
+  2. A larger CMFB capacitor (up to 100 × 100 µm) or a weaker CMFB pair: at most +5°, because the common-mode
+     crossover (~1 MHz) belongs to the voltage-feedback path, whose loop gain for common mode is ~14 dB above the
+     differential one.
+  3. MH L = 0.5 with X-node MIMs of 75–110 µm: margin back, but the loop gain stopped at 49 dB at fast, because the
+     input device's Vsd and ro fell.
+  Fix: input devices W/L = 1400/0.25, MH L = 0.5, X-node MIMs 80 × 80 µm (12.8 pF), CMFB tail 1/8 of IBN. Extracted
+  core, `signoff sim` of loop_core and loop_cmfb: t0_db 60.4 / 63.1 / 55.9, pm_cmfb 55.0 / 53.2 / 53.9°. The cost is
+  the source-side device's margin at slow with +50 mV offset (op_core: 51.5 mV, S at ~1.45 V).
+- **Common-mode margin 44.1° at fast on the schematic and 40.7° on the extracted core** (before the fix above).
+  Cause: the larger srf_buf input devices (below) put ~2 pF on the selected taps, inside the common-mode loop
+  (55.6° → 44.1° at fast, schematic), and the extraction adds 0.4–0.6 pF on each of S, D and X. Fixed with the same
+  change.
+- A tail device of twice the area (W/L = 64/8) cut the noise at fast from 39.0 to 38.0 nV/√Hz but took the
+  common-mode margin to 44.6° at fast; not used.
+
 ## clkgen
 
 - **Phases toggled twice or not at all, SRF pulses of 7.8–12.6 µs, extra pulses at fast, under the channel benches'
@@ -45,6 +64,11 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
 - From the first cut (kept for the record): Schmitt triggers with minimum-length feedback devices collapsed their low
   threshold to ~0 V (SRF 19.8 µs); fixed with L = 4 in the timer Schmitt.
 
+- **The breakpoint comb is no longer needed.** Since the flip-flops have their MIM and keeper, bench clkgen shows no
+  edge errors at tt, slow and fast without it, and the channel gain at tt is 9.993 with and without it (schematic,
+  27 ms record); the record takes 497 s instead of 760 s. The comb is gone from the harnesses; SRF widths are read at
+  the simulator's own steps (clkgen: 11.7–13.0 µs at tt, where the comb gave 12.5).
+
 ## servo_gm1 / servo_gm2
 
 - servo_gm1's sign was reversed at first (the INP side folded into CSP); the two cascodes were swapped.
@@ -53,11 +77,32 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
 - servo_gm2's follower loop oscillated at ~15 kHz (a pole below the crossover); 5 pF MIM at that node.
 - The push-pull pair and its output copy saw different Vds and gave up to −0.45 µA of common-mode output; L = 4 and
   15 kΩ of degeneration on the pull side.
-- **Open: servo_gm2's output current noise is 27 pA/√Hz at 10 Hz (target 1 pA/√Hz),** mostly NMOS flicker in its
-  input followers and bias mirrors. Through R_T = 90 kΩ and the gain of 10 that is ~0.24 µV/√Hz input-referred at
-  10 Hz, far above the 10 nV/√Hz budget of the architecture. It is outside the locked noise row (which holds the core
-  at 3–5 kHz) but is the channel's in-band noise; it needs another architecture (chopping the servo's output stage or a
-  much smaller Gm2 with a larger Gm1). Listed in signoff/pending.
+- **servo_gm2's follower loop had 14° of phase margin at Vc = 0.4 V at tt** (new bench loop_gm2, each half broken at
+  its level-shift gate). Cause: the push and pull gates (B and A) drove ~5 pF and ~14 pF from 0.1 µA, while the pull
+  and push gm rise ~20× in class AB. Fix: small output devices (push 20/1, pull 8/1, MF 1/4), a 0.2 µA push-control
+  limit and a series 140 kΩ with the ~1.8 pF at Y for a zero: 70.1 / 70.8 / 68.6° worst over Vc = 0, ±0.4, ±0.5 V.
+- The first small Gm2 saturated at 2.2 µA (the push control starved in its narrow mirror diode and M1 went into
+  triode; fixed with the 0.2 µA limit and a 0.42/2 diode), and its pull-side Y ran out of headroom at slow at
+  5.5 µA (fixed with MF 1/4 and the pull device 8/1 over 20 kΩ).
+- **Servo current drawn twice:** the X pair copied the whole output current, 38.8 µA at tt with +50 mV (op_core).
+  Fix: one X unit against two output units (R2 ≈ 128 kΩ); bench servo_supply at +50 mV, tt: 38.95 µA before the CMFB
+  tail cut.
+- **Dead state above |Vc| ≈ 0.6 V:** at |Vc| = 0.8 V servo_gm2 sank 15–38 µA of common-mode current, because the low
+  pin leaves its followers' window, and the core went off. Fix for now: a clamp in servo_gm1 (a 50 nA reference into
+  two NMOS diodes and eight follower units per pin to VDD, off with SEN = 0) that sources 60–140 nA into the lower pin
+  at |Vc| = 0.8 V. Bench servo_recover (choppers held, C_S preset to ±0.8 V, ±50 mV offset): recovered in 5.9 / 5.7 /
+  4.6 s (tt / slow / fast). It leaks 1.4–1.9 nA at |Vc| = 0.5 V, above the 1 nA that the review of the servo change
+  derives (S4); a window detector on Gm1's output would not leak. Open (signoff/pending, servo-clamp).
+- **Open: the servo's in-band noise.** Own row servo_noise (bench servo_noise: .noise of Gm1, C_S, Gm2 and the held
+  feedback chopper into the S nodes, per-side current at 10 Hz × 90 kΩ / 10). Attempts:
+  1. First cut (large devices for flicker): 27 pA/√Hz at 10 Hz, ~0.24 µV/√Hz at the input.
+  2. The small, fast Gm2 above (for its loop margin): 45 pA/√Hz, 404 / 357 / 466 nV/√Hz (tt / slow / fast).
+  3. The feedback chopper moved to Gm2's input, so that its flicker leaves the band: reviewed before it was built
+     (doc/design_review.rst S1–S7). At each chop edge the core's RL1 current reverses at once while Gm2 must reverse
+     its output; above ~17 mV of electrode offset the voltage-feedback devices would have to source current during the
+     lag, and Gm2 would need to reverse within ~0.5 µs. Even chopped, Gm2's noise near 4 kHz reads 35 / 31 / 41 nV/√Hz
+     at the input with this Gm2. Not built.
+  The row stands unmet in signoff/pending with its figure.
 
 ## srf_buf / srf_sw
 
@@ -67,6 +112,17 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   numbers of identical fingers.
 - With the SRF switch open the buffer's phase margin was −5 to 20° (~50 fF load); 0.8 pF MIM at its output (65–74°).
 - A 0.2 V fall took 18 µs (slew current 0.3 µA); tail and top currents rebalanced, worst settling 9.8 µs.
+
+- **Noise 38.5 / 38.1 / 41.0 nV/√Hz once read after the buffers** (the noise bench read the taps before; the
+  buffers sit inside the chopper pair, so their noise near 4 kHz lands in the band at 1/10). Fix: input pair
+  160/4 µm (640 µm² for flicker), top sources 96/2 µm, tail and tops ×1.5 (+1 µA a buffer): 39.0 at fast with the
+  old core, then 31.9 / 31.2 / 33.9 on the extracted core with the core change above.
+- **Held phase margin 41° at slow** (loop_buf now runs at the core's tap level ±0.15 V, switch tracking and held).
+  Cause: held, the 10 pF is cut off and only 0.8 pF stayed at OUT. Fix: 3.2 pF MIM at OUT: ≥ 61° in every case.
+- loop_buf read the held loop gain flat at +7 dB up to 1 GHz: voltage injection alone is wrong once the FB gate is
+  comparable to the load on OUT. The bench now uses double injection (Middlebrook), as loop_core does.
+- The input chopper's Ron was ~4.8 kΩ a switch at slow (noise 12 nV/√Hz): at 0.7 V and 1.62 V, 0 °C, the PMOS is
+  off and the NMOS has ~0.1 V of overdrive after body effect. Fix: NMOS W = 8 µm (noise row at slow 36.9 → 35.0).
 
 ## Benches and tools
 
@@ -85,3 +141,12 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   slow and fast, all three offsets solved (schematic).
 - `sgn` is an ngspice function name: a bench parameter of that name silently zeroed the differential injection of the
   loop benches (T ≈ 1). Renamed.
+- **The extracted core simulated twice as slowly** (6 ms of the chopped channel: 229 s against 116 s on the
+  schematic). Cause: Magic writes each finger as its own device, 471 MOS for the schematic's 26. Fix: make extract
+  merges parallel fingers into one device with nf (tools/merge_fingers.py), and the models configuration simulates
+  that netlist (`extracted`): 116 s.
+- op_core read each device's vds and vdsat by name, which the extracted core renumbers. It now reads them from
+  replicas whose terminals copy the device's node voltages (benches/inc/op_probes.sp, written from ip/ina_core.sp by
+  tools/gen_op_probes.py, checked current by a test).
+- Two `signoff sim` runs of one bench share an output folder and the second stops; parallel runs take `--out`.
+
