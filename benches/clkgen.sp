@@ -1,9 +1,9 @@
-clkgen: timing of the clock generator under the channel benches' transient settings, loaded by its real loads
+clkgen: timing of the clock generator, loaded by its real loads
 * Own rows clkgen_*. clkgen alone: CLK8K 8 kHz from 1 kOhm with 20 ns edges, RST_N released at 10 us, IB = 0.25 uA;
 * the phase lines drive the three choppers (input, demodulator, feedback: their signal ports at DC), SRF the two
 * srf_sw, SEN two enable inputs' worth (10 fF). CHOP_EN stays high until 0.6 ms, is low until 0.8 ms, then high again;
-* SERVO_EN high throughout. Same settings as the channel benches (KLU, 2 us largest step), 2 ms; the
-* widths are read at the simulator's own steps, so they carry its timing jitter (up to ~1 us at the end of SRF).
+* SERVO_EN high throughout. 2 ms with a 50 ns largest step, so that the widths and delays are the circuit's: at the
+* channel benches' 2 us step the end of SRF is placed only to within ~1 us (their records run the same clkgen).
 * Figures (benches/post.py clkgen): SRF width min/max, delay of SRF after CLK8K, lead of the first phase edge after
 * SRF, non-overlap gaps min/max, and edge_errors: clock edges whose SRF pulse or phase toggle is missing or doubled,
 * phase toggles while CHOP_EN is taken low, and overlaps.
@@ -31,7 +31,7 @@ CSEN sen 0 10f
 .include "../ip/clkgen.sp"
 .control
 set num_threads=1
-tran 0.5u 2m 0 2u
+tran 0.05u 2m 0 0.05u
 write clkgen.raw v(clk8k) v(p1) v(p2) v(p1b) v(p2b) v(srf) v(srfb) v(sen) v(chop_en) i(vdd)
 .endc
 .end
