@@ -122,11 +122,12 @@ XCCN XN VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 * sense units 360 kOhm from each F end to FC (w=0.35 l=387)
 XRFCP FP IREF VSS sky130_fd_pr__res_high_po w=0.35 l=387
 XRFCN FN IREF VSS sky130_fd_pr__res_high_po w=0.35 l=387
-* OTA: NMOS pair W/L = 0.42/8 at 62 nA each: its drain VCM sits ~0.8 V while its gates sit at F_cm + dV (up to
-* 1.35 V), so the pair needs a large Vgs to keep its own Vds (W/L = 1/4 left 39 mV at ss with res low). Tail
-* 0.125 uA from IBN (1/8: a weak CMFB path keeps its crossover below the voltage-feedback path's), PMOS mirror load
-XNCA VCM IREF CT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNCC VBPC SC CT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* OTA: NMOS pair W/L = 0.5/4 at 62 nA each: its drain VCM sits ~0.8 V while its gates sit at F_cm + dV (up to
+* 1.35 V), so a narrow pair (larger Vgs) keeps more of its own Vds; L = 8 kept more still but cost 4.5 dB of CMRR at
+* slow. Tail 0.125 uA from IBN (1/8: a weak CMFB path keeps its crossover below the voltage-feedback path's), PMOS
+* mirror load
+XNCA VCM IREF CT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNCC VBPC SC CT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNCT CT IBN NCTS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRCT NCTS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=199.2
 * PMOS load W=40 L=0.5 (Vsg ~0.85 V at slow; L=1 needed 1.04 V and left the pair no Vds with gates at 1.34 V): diode on the SC side, output VCM on the FC side (FC up -> VCM down -> tail down -> F down)

@@ -17,7 +17,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = [("tt", "tt, 1.8 V, 27 C"), ("slow", "ss, 1.62 V, 0 C"), ("fast", "ff, 1.98 V, 70 C")]
 NODES = [("v_sp", "S+ (source of MI+, RL1 end)"), ("v_sn", "S-"), ("v_fp", "F+ (far end of the string)"),
-         ("v_fn", "F-"), ("v_top", "selected tap T+ (code 17)"), ("v_ton", "selected tap T-"),
+         ("v_fn", "F-"), ("v_top", "selected tap T+ (typical code)"), ("v_ton", "selected tap T-"),
          ("v_dp", "D+ (drain of MI+)"), ("v_xp", "X+ (high-impedance node)"), ("v_yp", "Y+ (tail under the cascode)"),
          ("v_vcm", "VCM (CMFB output, tail gates)"), ("vcs_null_v", "servo input Vc that nulls the output (V)"),
          ("headroom_top_mv", "VDD - S+ (mV)"), ("idd_static_ua", "VDD current of this static bench, servo_gm2 carrying ~5.6 uA (uA)")]
@@ -54,10 +54,13 @@ def main(argv):
         if miss:
             raise SystemExit(f"op_report: {c} lacks {', '.join(miss)}")
     out = ["# Operating points of the core", "",
-           f"Written by tools/op_report.py from the op_core bench (benches/op_core.sp) in {run}; schematic. The",
+           f"Written by tools/op_report.py from the op_core bench (benches/op_core.sp) in {run}; the core is",
+           "its extraction, the other blocks their schematics, and each device's Vds(sat) is read from a replica",
+           "at its bias (benches/inc/op_probes.sp). The",
            "static channel with the choppers held in phase 1, trim_tap at the typical code, buffers and outputs as",
            "load, the bias block, and +50 mV of electrode offset with servo_gm2's input set where the output is",
-           "nulled (the settled servo): the plan's headroom case, S+ at its highest. Voltages in V unless marked.", "",
+           "nulled (the settled servo): the plan's headroom case, S+ at its highest. Voltages in V unless marked.",
+           "The crossing corners are in doc/crossings.md.", "",
            "| node | " + " | ".join(n for _, n in CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for k, label in NODES:
         out.append(f"| {label} | " + " | ".join(f"{fig[c][k]:.4g}" for c, _ in CORNERS) + " |")

@@ -31,7 +31,7 @@ over electrode offsets of 0 and +-50 mV. The clkgen cell gives the shortest and 
 | noise (vn, <= 40 nV/rtHz) | 30.8 | 35.0 | 34.4 | 34.6 | 31.2 |
 | loop_core (pm, >= 45 deg) | 79.5 | 80.8 | 82.2 | 80.0 | 81.9 |
 | loop_cmfb (pm, >= 45 deg) | 54.8 | 58.6 | 56.0 | 53.5 | 53.3 |
-| op_core (op_margin, >= 50 mV) | 63.7 | 69.1 | 75.7 | **16.8 MISS** | 50.7 (39.1 before the fix) |
+| op_core (op_margin, >= 50 mV) | 63.7 | 69.1 | 75.7 | **16.8 MISS** | **45.9 MISS** (39.1 before the pair change) |
 | loop_buf (pm, >= 45 deg) | 65.6 | 65.1 | 65.8 | 70.9 | 57.6 |
 | loop_g1cm (pm, >= 45 deg) | 87.9 | 88.0 | 87.8 | 87.8 | 88.2 |
 | loop_gm2 (pm, >= 45 deg) | 69.8 | 71.3 | 68.9 | 71.0 | 70.0 |
@@ -54,15 +54,17 @@ and cmrr_slow, 20 samples) and does not stand in for them. signoff also printed 
   13 mV there: the tail's Vds and the CMFB pair's Vds pull VCM in opposite directions, so sizes alone cannot close
   both. The device stays saturated (the margin is over Vds(sat)), so the block works. It stands in signoff/pending
   (crossing-tail-margin) until VCM's level is freed from the pair's, for example by a level shift at the CMFB output.
-- op_core at x_ss_rc_low (39.1 mV, fixed). The CMFB amplifier's input device XNCA, whose drain is VCM, had 39.1 mV.
-  With res low the tail needs less gate drive, so VCM falls to 0.784 V while the gate of XNCA follows the common
-  mode of F at 1.30 V. The pair is now W/L = 0.42/8 (from 1/4), which raises its Vgs: 50.7 mV (the least device),
-  with pm_cmfb unchanged (55.4 / 53.6 / 54.3 deg at tt / slow / fast, extracted core).
+- op_core at x_ss_rc_low (39.1 mV, improved to 45.9 mV, open). The CMFB amplifier's input device XNCA, whose drain
+  is VCM, had 39.1 mV. With res low the tail needs less gate drive, so VCM falls to 0.784 V while the gate of XNCA
+  follows the common mode of F at 1.30 V. A narrower pair raises its Vgs: W/L = 0.42/8 gave 50.7 mV but cost the
+  cmrr_slow row 4.5 dB (77.9 dB, worst of 20, below its 80), so the pair is W/L = 0.5/4: 45.9 mV here, cmrr_slow
+  82.4 dB and pm_cmfb 55.2 / 53.4 / 54.3 deg (tt / slow / fast, extracted core). It stands in signoff/pending with
+  the tail's margin above, which has the same cause.
 - clkgen at x_ff_lv_hot (8.92 us in the first run, not a miss of the circuit). The clkgen bench ran at the channel
   benches' 2 us largest step, which places the end of the SRF pulse only to within ~1 us. With a 50 ns step (the
   bench as it now stands) the widths above come out 10.0 to 15.2 us at every crossing, and the locked corners give
   12.46-12.49 (tt), 13.24-13.28 (slow) and 11.58-11.66 us (fast).
 
-The rows above were run on commit 2efe1f4. The CMFB pair change (commit eea0473) was then checked with op_core at
-x_ss_rc_low, x_ff_rc_high and slow, and loop_cmfb at the three locked corners; the clkgen row was rerun with the
-50 ns step at all five crossings. The other benches were not rerun after that change.
+The rows above were run on commit 2efe1f4. The CMFB pair change was then checked with op_core at x_ss_rc_low and
+with loop_cmfb and cmrr (20 samples) at the locked corners, and the clkgen row was rerun with the 50 ns step at all
+five crossings. The other benches were not rerun after that change.

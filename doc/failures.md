@@ -45,6 +45,11 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   Cause: the larger srf_buf input devices (below) put ~2 pF on the selected taps, inside the common-mode loop
   (55.6° → 44.1° at fast, schematic), and the extraction adds 0.4–0.6 pF on each of S, D and X. Fixed with the same
   change.
+- **CMFB pair margin 39 mV at ss with res and cap low** (a crossing corner, doc/crossings.md). Cause: VCM, the
+  pair's drain, falls to ~0.78 V while its gates sit at F_cm + dV ≈ 1.30 V. W/L = 0.42/8 gave 50.7 mV but the
+  cmrr_slow row fell from 82.4 to 77.9 dB (worst of 20, the same with W = 0.84 and 1 µm at L = 8, so the length, not
+  the area, did it); W/L = 0.5/4 gives 45.9 mV with cmrr_slow 82.4 dB. Less tail degeneration, or a wider tail,
+  raise the tail's margin at ff with res high but take this one lower. Open (crossing-margins in signoff/pending).
 - A tail device of twice the area (W/L = 64/8) cut the noise at fast from 39.0 to 38.0 nV/√Hz but took the
   common-mode margin to 44.6° at fast; not used.
 

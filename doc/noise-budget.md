@@ -5,7 +5,7 @@ typical code, read after the buffers), one .noise point at 4 kHz per corner. Eac
 of the group's contributions referred to the input in nV/rtHz; the groups add in quadrature to the total.
 The row noise averages 3 to 5 kHz on the extracted core, so its figure differs a little from the 4 kHz
 total here.
-Run: tools/noise_table.py on commit 2efe1f4 + uncommitted changes (`signoff sim ... noise` at each corner, then the 4 kHz rerun).
+Run: tools/noise_table.py on commit 5f0ee2f (`signoff sim ... noise` at each corner, then the 4 kHz rerun).
 
 | group | tt | slow | fast |
 |---|---|---|---|
