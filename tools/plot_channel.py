@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Plots the channel bench's record: the input tone times 10 against the output (OUTP - OUTN), over the two 40 Hz
-periods that the gain is read from. Usage: plot_channel.py CHANNEL_RAW OUT_PNG"""
+"""Plots the channel bench's record: the input tone times 10 against the output (OUTP - OUTN), over the 40 Hz
+period that the gain is read from. Usage: plot_channel.py CHANNEL_RAW OUT_PNG"""
 import os
 import sys
 
@@ -20,14 +20,14 @@ def main(raw, png):
     t = d["time"].real
     vin = (d["v(eps)"] - d["v(ens)"]).real
     vout = (d["v(outp)"] - d["v(outn)"]).real
-    g = tone_gain(t, vin, vout, 40.0, 2e-3, 2).real
+    g = tone_gain(t, vin, vout, 40.0, 2e-3, 1).real
     sel = t >= 2e-3
     fig, ax = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     ax.plot(1e3 * t[sel], 1e3 * vout[sel], lw=0.6, label="OUTP - OUTN")
     ax.plot(1e3 * t[sel], 1e4 * vin[sel], lw=1.2, ls="--", label="10 x (INP - INN)")
     ax.set_xlabel("time (ms)")
     ax.set_ylabel("mV")
-    ax.set_title(f"gimchopina channel, typical corner, schematic: gain {g:.4f} at 40 Hz", fontsize=9)
+    ax.set_title(f"gimchopina channel, typical corner, core extracted: gain {g:.4f} at 40 Hz", fontsize=9)
     ax.legend(fontsize=8, loc="upper right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
