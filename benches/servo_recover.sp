@@ -5,7 +5,8 @@ servo_recover: the channel leaves the overload state by itself, from C_S charged
 * switches at Vc = cs_pre (the higher pin at 1.3 V, as after a lead-off) with SEN low; then SEN rises and the servo
 * runs from there. Two cases: C_S at +0.8 V with +50 mV of electrode offset, and -0.8 V with -50 mV.
 * Figures: recover_s, the later of the two times at which |OUTP - OUTN| last falls through 20 mV (a case that
-* never settles inside 20 mV gives no figure), and vc_end_v of each case at the end of the 12 s record.
+* never settles inside 20 mV, or leaves the band again and ends outside it, gives no figure), and vc_end_v of
+* each case at the end of the 12 s record.
 .param vos_e=50m vz=0 iz=0 pol=-1 vin_dm=0 vin_cm=0 cs_pre=0.8 t_pre=10u
 .include "../trim/typical_code.spice"
 .include "inc/core_loads.sp"
@@ -32,6 +33,11 @@ reset
 tran 1m 12 0 20m
 let avod = abs(v(outp)-v(outn))
 meas tran trec_p when avod=0.02 fall=last
+let aend = avod[length(avod)-1]
+if aend > 0.02
+  echo "servo_recover: +0.8 V case ends at $&aend V differential, not settled"
+  quit 1
+end
 let vce = v(csp)[length(v(csp))-1]-v(csn)[length(v(csn))-1]
 echo "vc_end_v_p = $&vce"
 set tp = "$&trec_p"
@@ -41,6 +47,11 @@ reset
 tran 1m 12 0 20m
 let avod = abs(v(outp)-v(outn))
 meas tran trec_m when avod=0.02 fall=last
+let aend = avod[length(avod)-1]
+if aend > 0.02
+  echo "servo_recover: -0.8 V case ends at $&aend V differential, not settled"
+  quit 1
+end
 let vce = v(csp)[length(v(csp))-1]-v(csn)[length(v(csn))-1]
 echo "vc_end_v_m = $&vce"
 let ta = $tp

@@ -57,12 +57,12 @@ XR2 XP XN VSS sky130_fd_pr__res_high_po w=0.69 l=248 $ ~128 kOhm: Gm2 = 2/R2 ~ 1
 * one half: input IN, output OUT, follower node X
 .subckt servo_gm2_half IN OUT X Y G SEN SENB IB PB K VDD VSS
 * FOLLOWER
-XM1 Y IN X VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPT1 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 Y IN X VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, weak inversion at 0.2 uA; small for the loop's speed (its flicker is the open servo_noise row)
+XMPT1 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units of 50 nA: I1 = 0.2 uA into Y
 XMPT2 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPT3 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPT4 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNSX1 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSX1 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units: return M1's 0.2 uA at X, so push = pull at rest
 XMNSX2 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSX3 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSX4 X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,24 +70,25 @@ XRZ Y YC VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ ~140 kOhm, zero near the f
 XCY YC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ ~1.8 pF
 
 * LEVEL SHIFT
-XMF VDD G B VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNF1 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF VDD G B VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level shift Y -> B; W/L 1/4 for a large Vgs, which keeps the pull side's Y in range at slow
+XMNF1 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units, 0.2 uA: the push-control limit (below it the push starved at 2.2 uA)
 XMNF2 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNF3 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNF4 B IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PUSH CONTROL
-XMNPC A K B VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD A A VDD_D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRPD VDD VDD_D VSS sky130_fd_pr__res_high_po w=0.35 l=856
+XMNPC A K B VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ push control: Vgs(MNPC) = K - B (translinear with D1, D2)
+XMPD A A VDD_D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ push mirror diode, narrow for a large mirror ratio to the 20/1 push units
+XRPD VDD VDD_D VSS sky130_fd_pr__res_high_po w=0.35 l=856 $ diode degeneration scaled to RPX by the mirror ratio
 
 * X PAIR, ONE UNIT
-XMPX X A VDD_X VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRPX VDD VDD_X VSS sky130_fd_pr__res_high_po w=0.69 l=20
-XMNX X B VSS_X VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRNX VSS_X VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40
+XMPX X A VDD_X VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ push, one unit: small gate for the follower loop's speed
+XRPX VDD VDD_X VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ push degeneration: units track at unequal Vds
+XMNX X B VSS_X VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pull, one unit
+XRNX VSS_X VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ pull degeneration, twice the push's (the NMOS has more gm)
 
 * OUTPUT PAIR, TWO UNITS
+* copies of the X unit: the output carries twice the X pair's current, so the servo current is drawn once
 XMPO1 OUT A VDD_O1 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRPO1 VDD VDD_O1 VSS sky130_fd_pr__res_high_po w=0.69 l=20
 XMPO2 OUT A VDD_O2 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
