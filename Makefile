@@ -3,27 +3,33 @@
 #                 current, and doc/channel_tone.png (input tone x 10 against the output)
 #   make test     what CI runs: the Python tests, the drawn core, then the sign-off of every configuration in signoff/
 #   make layout   the core's GDS (build/gds/ina_core.gds); make extract adds its netlist for the channel benches
-#   make trim-sweep   the .ac sweep of the 32 trim codes at typical and the typical code it picks
-#   make deps     the pinned Python packages
+#   make trim     the tester trim at typical: the successive-approximation search on the chopped channel
+#                 (trim/sar.py), which writes trim/typical_code.spice and its record trim/sar_tt.txt
+#   make trim-sweep   the .ac sweep of the 32 trim codes at typical, a cross-check of the search
+#   make deps     the pinned Python packages (make and make test install them when one is missing)
 PY ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel test pytest signoff trim-sweep deps layout extract clean
+.PHONY: all channel test pytest signoff trim trim-sweep deps pydeps layout extract clean
 
-all: channel
+all: pydeps channel
 
 deps:
 	$(PY) -m pip install -q -r requirements.txt
 
-channel: extract
+# the pinned packages, installed only when one of them does not import
+pydeps:
+	@$(PY) -c "import numpy, scipy, matplotlib, klayout.db, pytest" 2>/dev/null || $(PY) -m pip install -q -r requirements.txt
+
+channel: pydeps extract
 	$(SIGNOFF) sim signoff/gimchopina.toml channel --corner tt
 	$(PY) tools/plot_channel.py build/signoff/gimchopina.sim.channel/spec/channel/tt/channel.raw doc/channel_tone.png
 
-test: pytest extract signoff
+test: pydeps pytest extract signoff
 
-pytest:
+pytest: pydeps
 	$(PY) -m pytest -q tests
 
 layout:
@@ -48,6 +54,9 @@ signoff:
 	  echo "== signoff run $$c"; cat build/signoff_$$n.log; \
 	  tail -n 1 build/signoff_$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff $$n: not PASS or OPEN"; status=1; }; \
 	done; exit $$status
+
+trim: pydeps extract
+	$(PY) trim/sar.py
 
 trim-sweep: extract
 	$(PY) trim/pick_code.py

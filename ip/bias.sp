@@ -1,16 +1,4 @@
-* bias: distributes the 1 uA bench reference (pin IBIAS) to every block as currents, so no bias voltage
-* travels between blocks. An NMOS diode takes IBIAS; NMOS mirrors sink the core's PMOS reference and feed a PMOS
-* diode; PMOS mirrors source the other blocks' references and the CMFB offset current IREF.
-* Ports:
-*   IBIAS    1 uA into the pin from the bench (the reference; not drawn from VDD)
-*   IBN_C    1 uA sourced into ina_core's NMOS reference diode
-*   IBP_C    1 uA sunk from ina_core's PMOS reference diode
-*   IREF_C   0.75 uA sourced into ina_core's CMFB sense node FC (sets dV = 0.135 V; FC sits at S_cm, up to 1.40 V)
-*   IB_BP IB_BN   0.25 uA sourced into each srf_buf
-*   IB_G1 IB_G2   0.25 uA sourced into servo_gm1, servo_gm2
-*   IB_CK         0.25 uA sourced into clkgen
-*   VDD VSS
-* VDD current (tt): 1 uA (PMOS diode) + 1 + 0.75 + 5 x 0.25 = 4 uA (the core's IBP current is counted in the core).
+* bias: the 1 uA reference (pin IBIAS) mirrored out to every block as currents, so no bias voltage travels between blocks
 .subckt bias IBIAS IBN_C IBP_C IREF_C IB_BP IB_BN IB_G1 IB_G2 IB_CK VDD VSS
 * NMOS reference diode: W=2 L=8 (long: mismatch and output resistance), degenerated 24 kOhm (24 mV) like the core's
 XNB IBIAS IBIAS NBS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

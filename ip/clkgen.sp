@@ -11,18 +11,6 @@
 *          so a mode change is taken only at dclk, ~0.2 us inside the SRF hold window.
 *   Non-overlap: P1 = NOT PH AND d2, P2 = PH AND d1, where d1 (d2) is P1B (P2B) delayed on its rising edge by ~0.2 us:
 *          a phase rises only after the other has been low for the delay.
-* Ports:
-*   CLK8K    in   0/VDD clock, 8 kHz 50 %, from ~1 kOhm with ~20 ns edges (Schmitt input)
-*   RST_N    in   CMOS, active low, asynchronous: P1=1 P1B=0 P2=0 P2B=1 SRF=0 SRFB=1 SEN=0
-*   CHOP_EN  in   CMOS, static; taken at the delayed chop edge; 0 holds P1=1, P2=0 (SRF keeps firing)
-*   SERVO_EN in   CMOS, static; SEN = SERVO_EN AND CHOP_EN taken at the delayed chop edge
-*   IB       in   0.25 uA bias current flowing into the pin (two diode units here, IB/2 each)
-*   P1 P1B P2 P2B out  non-overlapping 4 kHz chopper phases and their complements, CMOS levels
-*   SRF SRFB out  spike-removal pulse (SRF = 1: hold), ~12.5 us from every CLK8K rising edge
-*   SEN      out  latched servo enable (CMOS)
-*   VDD VSS       1.62-1.98 V supply; every body at its rail
-* Current: no static path besides IB; the delay cells draw IB/2 only while their capacitor ramps.
-* Figures: the channel benches read SRF (hold share); the clkgen timing rows are not built yet (signoff/pending).
 
 * ---------------------------------------------------------------------------------------------
 * private cells

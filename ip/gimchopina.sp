@@ -1,19 +1,4 @@
 * gimchopina: chopper-stabilised current-feedback instrumentation amplifier, one channel (top level).
-* Instantiates the leaf cells of ip/ with the macro pins of the architecture (section 2). Signal path:
-*   INP/INN -> input chopper -> ina_core (gain 10 at the selected tap) -> trim_tap -> srf_buf x2 -> demodulator
-*   -> srf_sw x2 (hold during the SRF pulse) -> OUTP/OUTN.
-* DC servo: OUTP/OUTN -> servo_gm1 -> C_S between CSP and CSN (off-chip) -> servo_gm2 -> feedback chopper -> S+/S-.
-* All three choppers run on the same phases P1/P2 from clkgen. Loop sign: OUTP-OUTN > 0 makes CSP-CSN rise, which
-* sources current out of IOP into S+ in phase 1 (S- in phase 2); that current leaves through RL2 and pulls the
-* tap, and so the output, back down in both phases.
-* Pins:
-*   VDD VSS            1.62-1.98 V supply
-*   INP INN            electrode inputs (common mode 0.7 V, through 10 kOhm electrodes on the bench)
-*   OUTP OUTN          outputs (common mode 0.95-1.25 V over corners), for a 10 pF load each
-*   CSP CSN            servo capacitor pins (one 1 uF capacitor between them, off-chip)
-*   IBIAS              1 uA reference current into the pin
-*   CLK8K              8 kHz clock (CMOS levels); RST_N active-low reset; CHOP_EN, SERVO_EN mode inputs
-*   TRIM0..TRIM4       gain trim code (TRIM4 MSB; 10000 is mid-range)
 .subckt gimchopina VDD VSS INP INN OUTP OUTN CSP CSN IBIAS CLK8K RST_N CHOP_EN SERVO_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 * input chopper: at 0.7 V and 1.62 V, 0 C only the NMOS conducts (body effect leaves it ~0.1 V of overdrive), so
@@ -34,7 +19,8 @@ XBUFN TON BON BON IBBN VDD VSS srf_buf
 XCHD BOP BON DP DN P1 P1B P2 P2B VDD VSS chopper wn=1 wp=2
 XSWP DP OUTP SRF VDD VSS srf_sw
 XSWN DN OUTN SRF VDD VSS srf_sw
-* DC servo
+* DC servo. Loop sign: OUTP-OUTN > 0 makes CSP-CSN rise, which sources current out of IOP into S+ in phase 1 (S- in
+* phase 2); that current leaves through RL2 and pulls the tap, and so the output, back down in both phases.
 XG1 OUTP OUTN CSP CSN SEN IBG1 VDD VSS servo_gm1
 XG2 CSP CSN IOP ION SEN IBG2 VDD VSS servo_gm2
 * feedback chopper: wn=1 wp=2 (carries a few uA into the low-impedance S nodes)

@@ -9,20 +9,6 @@
 * The follower loop's gain grows with the class-AB current (the pull or push gm), so Y carries CY with a series
 * resistor RZ: the zero keeps the margin at full current, where the crossover moves from ~55 kHz to 1.5-11 MHz.
 * VDD current at Vc = 0 about 1.1 uA (tt, DC sweep less servo_gm1's share).
-* Ports:
-*   CSP, CSN  in   servo capacitor pins (higher pin at servo_gm1's level, 1.2-1.4 V), Vc up to +-0.6 V
-*   IOP, ION  out  current out of IOP = current into ION = Gm2*Vc (Vc > 0 sources from IOP); nodes 1.05-1.45 V
-*   SEN       in   CMOS level, 1 = enabled, 0 = push and pull gates off (outputs high impedance)
-*   IB        in   0.25 uA into the pin (bias block), sunk by the diode MNB
-*   VDD, VSS  supplies
-* Simulated (ngspice 45, schematic; tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C; pins held by servo_gm1, outputs
-* into 1.2 V through the held feedback chopper):
-*   bench                  what                                         tt         ss         ff
-*   loop_gm2 (DC sweep)    output at Vc = +-0.4 V                      5.6-5.9    5.1-5.3    6.2-6.6  uA
-*   loop_gm2 (DC sweep)    output at Vc = +-0.5 V                      7.0-7.3    6.3-6.6    7.8-8.3  uA
-*   loop_gm2 (DC sweep)    IOP+ION at Vc = +-0.5 V                      0.38       0.29       0.47    uA
-*   loop_gm2               follower loop margin, worst of ten loops     70         71         69      deg
-*   servo_noise            output noise per side, 10 Hz / 4 kHz         45/3.9     40/3.4     52/4.5  pA/rtHz
 .subckt servo_gm2 CSP CSN IOP ION SEN IB VDD VSS
 XCORE CSP CSN IOP ION YP YN YP YN SEN IB VDD VSS servo_gm2_core
 .ends servo_gm2

@@ -10,9 +10,6 @@
 * VDD current = 2 x I_top + I_bias (the tail is fed by the top sources).
 * Slew current = 2 x I_top - I_tail (the tail is above I_top for gm).
 *
-* Ports: IN (non-inverting input, 0.8-1.4 V), FB (inverting input, wired to OUT at the level above; a port so that
-* benches/loop_buf.sp can break the loop), OUT (drives the demodulator, srf_sw and the 10 pF next stage), IB (0.25 uA
-* into the pin), VDD, VSS.
 * Sizes were raised for noise: the buffers sit inside the chopper pair, so their noise near 4 kHz is demodulated into
 * the band and counts in the noise row at 1/10 of its value (run figures in doc/noise-budget.md).
 .subckt srf_buf IN FB OUT IB VDD VSS

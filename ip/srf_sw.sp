@@ -7,23 +7,6 @@
 * channel and overlap charge (~0.4 fC) make a held step of +21..+44 uV into 12 pF. Both sides use
 * the same leaf at nearly the same level, so the step is common mode; it differs between the sides
 * by ~60 uV per volt of level difference (<= 12 uV at 0.2 V), during the 10% of the time held.
-* Ports:
-*   IN   input   from the demodulator chopper (srf_buf output through one CMOS switch), 0.8-1.4 V
-*   OUT  output  held output (OUTP/OUTN); the 10 pF load is outside this leaf
-*   SRF  input   spike-removal pulse, CMOS levels, high = hold
-*   VDD  supply  switch body (n-well)
-*   VSS  ground  hold capacitor
-* Current: none (static; the gate charge is drawn from clkgen).
-* Simulated (plain ngspice benches; source 3 kOhm, load 10 pF; hold of 12.5 us):
-*   corner, level          Ron      held step   droop in hold   tau into 12 pF
-*   tt 27 C 1.8 V, 0.95 V  36 kOhm  +21 uV      < 1 uV          0.5 us
-*   tt 27 C 1.8 V, 1.1 V   13 kOhm  +29 uV      < 1 uV          0.2 us
-*   tt 27 C 1.8 V, 1.25 V  8 kOhm   +39 uV      < 1 uV          0.1 us
-*   ss 0 C 1.62 V, 1.1 V   20 kOhm  +23 uV      < 1 uV          0.3 us
-*   ss 0 C 1.62 V, 1.4 V   7 kOhm   +44 uV      < 1 uV          0.1 us
-*   ff 70 C 1.98 V, 0.8 V  45 kOhm  +22 uV      1.3 uV          0.6 us
-*   ff 70 C 1.98 V, 1.1 V  9 kOhm   +38 uV      1.0 uV          0.1 us
-*   Tracking to 0.1% needs 6.9 tau <= 4 us << 112 us at every corner and level.
 .subckt srf_sw IN OUT SRF VDD VSS
 XMS IN SRF OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MS: L=0.15 for the lowest |Vth| (the body sits at VDD, up to 1.2 V above the source at fast);

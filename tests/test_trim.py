@@ -1,0 +1,120 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from model.trim import TrimError, error_pct, sar
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+POST = os.path.join(ROOT, "benches", "model_trim.py")
+
+
+def linear(offset, step=0.0405):
+    return {c: offset + step * c for c in range(32)}
+
+
+def test_sar_picks_nearer_of_the_bracket_upper():
+    gains = linear(9.36812, 0.040513)          # 15: 9.9758, 16: 10.0163 (upper nearer)
+    code, steps = sar(lambda c: gains[c])
+    assert code == 16
+    assert [s[1] for s in steps] == [16, 8, 12, 14, 15]
+    assert [s[3] for s in steps] == ["drop", "keep", "keep", "keep", "keep"]
+
+
+def test_sar_picks_nearer_of_the_bracket_lower():
+    gains = linear(9.40, 0.040)               # 15: 10.00 - exactly, 16: 10.04
+    gains[15] = 9.995
+    code, _ = sar(lambda c: gains[c])
+    assert code == 15
+
+
+def test_sar_keeps_a_bit_at_equal_gain_and_measures_five_codes():
+    calls = []
+    gains = linear(9.2, 0.05)                 # code 16 gives 10.0 exactly
+    code, steps = sar(lambda c: calls.append(c) or gains[c])
+    assert code == 16 and len(calls) == 5 and len(steps) == 5
+
+
+def test_sar_ends_of_the_range():
+    low = {c: 10.5 + 0.01 * c for c in range(32)}
+    code, steps = sar(lambda c: low[c])
+    assert code == 0 and steps[-1][1:] == (0, 10.5, "lower end")
+    high = {c: 9.0 + 0.01 * c for c in range(32)}
+    code, steps = sar(lambda c: high[c])
+    assert code == 31 and len(steps) == 5
+
+
+def test_sar_on_a_gain_falling_with_code_does_not_reach_the_target():
+    gains = {c: 10.63 - 0.0405 * c for c in range(32)}
+    code, _ = sar(lambda c: gains[c])
+    assert error_pct(gains[code]) > 2
+
+
+def test_error_pct_magnitude_and_scale():
+    assert error_pct(10.1) == pytest.approx(1.0)
+    assert error_pct(9.9) == pytest.approx(1.0)
+    assert error_pct(20.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0, 0.0, "x", None, float("inf")])
+def test_sar_refuses_bad_measurements(bad):
+    with pytest.raises(TrimError):
+        sar(lambda c: bad)
+
+
+def run_post(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, POST], capture_output=True, text=True, env=env, cwd=ROOT)
+
+
+def log_of(gains):
+    return "".join(f"code {c} gain {g:.6g}\n" for c, g in gains.items())
+
+
+def test_post_prints_the_error_of_the_picked_code(tmp_path):
+    gains = linear(9.36812, 0.040513)
+    p = run_post(tmp_path, "ngspice noise\n" + log_of(gains))
+    assert p.returncode == 0, p.stderr
+    assert "code = 16" in p.stdout
+    figure = [l for l in p.stdout.splitlines() if l.startswith("gain_err_pct = ")]
+    assert len(figure) == 1
+    assert float(figure[0].split("=")[1]) == pytest.approx(0.163, abs=0.002)
+
+
+def test_post_doubled_gains_fail_the_row(tmp_path):
+    gains = {c: 2 * g for c, g in linear(9.36812, 0.040513).items()}
+    p = run_post(tmp_path, log_of(gains))
+    assert p.returncode == 0
+    assert "code = 0" in p.stdout
+    assert float(p.stdout.split("gain_err_pct = ")[1].split()[0]) > 80
+
+
+@pytest.mark.parametrize("mangle", ["truncate", "garble", "duplicate", "missing"])
+def test_post_refuses_broken_logs(tmp_path, mangle):
+    text = log_of(linear(9.36812, 0.040513))
+    if mangle == "truncate":
+        text = text[: len(text) // 2]
+    elif mangle == "garble":
+        text = text.replace("gain 10.0163", "gain 1O.0163")
+    elif mangle == "duplicate":
+        text += "code 3 gain 9.5\n"
+    else:
+        tmp_path.joinpath("run.log").unlink(missing_ok=True)
+        env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+        p = subprocess.run([sys.executable, POST], capture_output=True, text=True, env=env, cwd=ROOT)
+        assert p.returncode != 0 and "gain_err_pct" not in p.stdout
+        return
+    p = run_post(tmp_path, text)
+    assert p.returncode != 0 and "gain_err_pct" not in p.stdout
+
+
+def test_tester_reads_one_gain_line():
+    sys.path.insert(0, os.path.join(ROOT, "trim"))
+    import sar as tester
+    assert tester.gain_from_output("gain = 10.0131\ngain_err_pct = 0.131\n") == pytest.approx(10.0131)
+    assert tester.gain_from_output("gain = -9.98\n") == pytest.approx(-9.98)
+    for text in ["", "gain_err_pct = 0.1\n", "gain = 10.0\ngain = 10.1\n", "gain = ten\n"]:
+        with pytest.raises(ValueError):
+            tester.gain_from_output(text)
