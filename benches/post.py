@@ -16,6 +16,8 @@ a figure (missing, truncated, too short) prints nothing and exits 1, so the row 
   clkgen      srf_width_us_min/max, srf_delay_ns_max (CLK8K rising edge to SRF), lead_ns_min (SRF rise to the first
               phase edge), gap_ns_min/max (non-overlap, both directions), edge_errors (missing or doubled SRF pulses
               or phase toggles, toggles while chopping is off, P1/P2 overlap)
+  servo_hold  dvc_uv: the largest |Vc(101 ms) - Vc(1 ms)| of the three presets (0, +-0.4 V), SEN low, P1 held
+  modes       edge_outside_hold, step_err_uv, spike_uv: see modes()
   startup     t_us: last time the outputs are outside their settling band (differential 1 mV, common mode 10 mV around
               the mean of the last 100 us), sampled while the SRF switches track; refused unless the outputs end
               within 5 mV of zero differential at a valid common mode and the clock runs (SRF pulses and P1 edges
@@ -200,6 +202,185 @@ def clkgen(d):
             "idd_ua": -1e6 * period_mean(t, d["i(vdd)"].real, ck[1], ck[1] - ck[0], len(ck) - 2)}
 
 
+# SERVO HOLD
+HOLD_PRESETS = {"0": 0.0, "p": 0.4, "m": -0.4}
+HOLD_FROM, HOLD_TO = 1e-3, 101e-3
+HOLD_LEAK_TAU = 1e3    # C_S with its own 1 GOhm leakage (inc/harness.sp)
+
+
+def servo_hold(records):
+    """Drift of Vc = CSP - CSN from HOLD_FROM to HOLD_TO in each preset's record, with SEN low and P1 held.
+    dvc_pins_uv leaves out the share of C_S's own leakage, so it is the drift due to the macro's pins."""
+    f = {}
+    drifts = []
+    pins = []
+    cm_drifts = []
+    for name, preset in HOLD_PRESETS.items():
+        d = records[name]
+        t = d["time"].real
+        if t[-1] < HOLD_TO * (1 - 1e-9):
+            raise MeasureError(f"servo_hold {name}: record ends at {t[-1]:.4g} s, before {HOLD_TO:g} s")
+        p1 = d["v(x1.p1)"].real
+        if p1.min() < 0.5 * p1.max() or d["v(x1.sen)"].real.max() > 0.5 * p1.max():
+            raise MeasureError(f"servo_hold {name}: P1 not held high or SEN not held low")
+        vc = _diff(d, "v(csp)", "v(csn)")
+        start, end = np.interp([HOLD_FROM, HOLD_TO], t, vc)
+        if abs(start - preset) > 10e-3:
+            raise MeasureError(f"servo_hold {name}: Vc starts at {start:.4f} V, not at its preset {preset:+.1f} V")
+        cm = 0.5 * (d["v(csp)"] + d["v(csn)"]).real
+        cm_drifts.append(np.diff(np.interp([HOLD_FROM, HOLD_TO], t, cm))[0])
+        drifts.append(end - start)
+        pins.append(end - start + start * (1 - math.exp(-(HOLD_TO - HOLD_FROM) / HOLD_LEAK_TAU)))
+        f[f"dvc_{name}_uv"] = 1e6 * (end - start)
+    f["dvc_uv"] = 1e6 * max(abs(x) for x in drifts)
+    f["dvc_pins_uv"] = 1e6 * max(abs(x) for x in pins)
+    f["vcm_drift_mv"] = 1e3 * max(cm_drifts, key=abs)
+    return f
+
+
+# MODES
+# Gain against trim code from trim/sweep_tt.txt (.ac at tt, choppers held, core extracted): linear to 1e-4.
+TRIM_GAIN_CODE0 = 9.36823
+TRIM_GAIN_PER_CODE = 0.040515
+# Register states (TRIM, CHOP_EN, SERVO_EN) from reset through the six frames of benches/modes.sp.
+MODES_STATES = [(16, 1, 1), (16, 1, 0), (17, 1, 0), (17, 0, 0), (17, 1, 0), (17, 1, 1), (16, 1, 1)]
+HOLD_LONGEST = 16e-6   # the after-window starts past the longest SRF pulse
+HOLD_SETTLE = 5e-6     # a change must leave at least this much of its hold for the output to settle
+PERIODS = 2            # chopping periods read on each side of a change
+SPIKE_STEP = 0.1e-6
+# After each hold the output settles through the SRF switch (Ron <= 45 kOhm into 12 pF, tau <= 0.54 us), and the
+# end of a hold is placed only to about 1 us at the benches' 2 us largest step: the first 3 us are not read.
+TRACK_GUARD = 3e-6
+
+
+def _register(d, at, th):
+    code = sum(int(np.interp(at, d["time"].real, d[f"v(trim{k})"].real) > th) << k for k in range(5))
+    chop = int(np.interp(at, d["time"].real, d["v(chop_en)"].real) > th)
+    servo = int(np.interp(at, d["time"].real, d["v(servo_en)"].real) > th)
+    return code, chop, servo
+
+
+def _trim_gain(code):
+    return TRIM_GAIN_CODE0 + TRIM_GAIN_PER_CODE * code
+
+
+def modes(d):
+    """Mode changes written through gim_ctrl on the running channel. edge_outside_hold counts select-line, SEN and
+    phase edges that do not fall inside an SRF pulse with HOLD_SETTLE of it left; step_err_uv is the worst error of
+    an output step (whole chopping periods before and after) against its state's expected step; spike_uv is the
+    largest difference, while the output tracks, between the chopping period after a change and the same phase two
+    periods later."""
+    t = d["time"].real
+    clk = d["v(clk8k)"].real
+    vdd = float(clk.max())
+    if vdd < 1.0:
+        raise MeasureError("modes: no clock in the record")
+    th = vdd / 2
+    ck = _edges(t, clk, th, True)
+    if len(ck) < 8:
+        raise MeasureError("modes: fewer than 8 clock edges")
+    tchop = 2 * float(np.median(np.diff(ck)))
+    srf = d["v(x1.srf)"].real
+    rises, falls = _edges(t, srf, th, True), _edges(t, srf, th, False)
+    holds = []
+    for r in rises:
+        later = falls[falls > r]
+        if len(later):
+            holds.append((r, later[0]))
+
+    # REGISTER CHANGES
+    changes = []
+    for tc in ck:
+        old, new = _register(d, tc - 1e-6, th), _register(d, tc + 1e-6, th)
+        if old != new:
+            changes.append((tc, old, new))
+    states = [_register(d, ck[0] - 1e-6, th)] + [new for _, _, new in changes]
+    if states != MODES_STATES:
+        raise MeasureError(f"modes: register went through {states}, not {MODES_STATES}")
+    for (t_a, _, _), (t_b, _, _) in zip(changes, changes[1:]):
+        if t_b - t_a < 6 * tchop - 1e-6:
+            raise MeasureError("modes: changes closer than the three chopping periods each side needs")
+    if changes[-1][0] + 3 * tchop > t[-1]:
+        raise MeasureError("modes: record ends too soon after the last change")
+
+    # EDGES AGAINST THE HOLD
+    selects = [f"v(x1.xtrim.s{k})" for k in range(5)] + [f"v(x1.xtrim.sb{k})" for k in range(5)]
+    outside = 0
+    leads = {"trim": [], "sen": []}
+    for name in selects + ["v(x1.sen)", "v(x1.p1)", "v(x1.p2)"]:
+        v = d[name].real
+        edges = np.concatenate([_edges(t, v, th, True), _edges(t, v, th, False)])
+        for te in edges[edges > ck[0] - 1e-6]:
+            hold = [r for r, f in holds if r <= te <= f - HOLD_SETTLE]
+            if not hold:
+                outside += 1
+            elif name in selects:
+                leads["trim"].append(te - hold[0])
+            elif name == "v(x1.sen)":
+                leads["sen"].append(te - hold[0])
+    for tc, old, new in changes:
+        moved = [k for k in range(5) if (old[0] >> k & 1) != (new[0] >> k & 1)]
+        lines = [f"v(x1.xtrim.s{k})" for k in moved] + [f"v(x1.xtrim.sb{k})" for k in moved]
+        if (old[1] and old[2]) != (new[1] and new[2]):
+            lines.append("v(x1.sen)")
+        for name in lines:
+            v = d[name].real
+            edges = np.concatenate([_edges(t, v, th, True), _edges(t, v, th, False)])
+            if not np.any((edges >= tc - 1e-6) & (edges <= tc + HOLD_LONGEST)):
+                raise MeasureError(f"modes: {name} did not move at the change of {1e3 * tc:.3f} ms")
+
+    # OUTPUT STEPS AND SPIKES
+    vo = _diff(d, "v(outp)", "v(outn)")
+    f = {"edge_outside_hold": outside}
+    errors, spikes, quiet = [], [], []
+    level_chopped = None
+    for n, (tc, old, new) in enumerate(changes, 1):
+        before = period_mean(t, vo, tc - PERIODS * tchop, tchop, PERIODS)
+        after = period_mean(t, vo, tc + HOLD_LONGEST, tchop, PERIODS)
+        step = after - before
+        f[f"step{n}_uv"] = 1e6 * step
+        if new[0] != old[0]:
+            expected = before * (_trim_gain(new[0]) / _trim_gain(old[0]) - 1)
+        elif old[1] and not new[1]:
+            expected = None
+            level_chopped = before
+            f["unchopped_shift_uv"] = 1e6 * step
+        elif new[1] and not old[1]:
+            expected = level_chopped - before
+        else:
+            expected = 0.0
+        if expected is not None:
+            errors.append(abs(step - expected))
+        spikes.append(_spike(t, vo, srf, th, tc, tchop))
+        f[f"spike{n}_uv"] = 1e6 * spikes[-1]
+        quiet.append(_spike(t, vo, srf, th, tc - 3 * tchop, tchop))
+    f["step_err_uv"] = 1e6 * max(errors)
+    f["spike_uv"] = 1e6 * max(spikes)
+    f["spike_quiet_uv"] = 1e6 * max(quiet)
+    if leads["trim"]:
+        f["trim_lead_ns_min"] = 1e9 * min(leads["trim"])
+        f["trim_lead_ns_max"] = 1e9 * max(leads["trim"])
+    if leads["sen"]:
+        f["sen_lead_ns_min"] = 1e9 * min(leads["sen"])
+    return f
+
+
+def _spike(t, vo, srf, th, edge, tchop):
+    """Largest |vo(x) - vo(x + 2 tchop)| over the chopping period from a clock edge, where the output has tracked
+    for TRACK_GUARD at both. The window opens 1 us after the edge, inside its hold, to leave out the instants before
+    it."""
+    grid = edge + np.arange(1e-6, tchop, SPIKE_STEP)
+    later = grid + 2 * tchop
+    if grid[0] < t[0] or later[-1] > t[-1]:
+        raise MeasureError("modes: record too short for the spike window")
+    track = np.ones(len(grid), dtype=bool)
+    for x in (grid, grid - TRACK_GUARD, later, later - TRACK_GUARD):
+        track &= np.interp(x, t, srf) < th
+    if np.count_nonzero(track) < 0.5 * len(grid):
+        raise MeasureError("modes: the output holds for most of the spike window")
+    return float(np.max(np.abs(np.interp(grid, t, vo) - np.interp(later, t, vo))[track]))
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: post.py BENCH", file=sys.stderr)
@@ -210,9 +391,11 @@ def main(argv):
             f = servo_chop(_rec(bench, "servo_chop0.raw"), _rec(bench, "servo_chop1.raw"))
         elif bench == "cmrr_chop":
             f = cmrr_chop(_rec(bench), _rec(bench, "cmrr_chop_floor.raw"))
+        elif bench == "servo_hold":
+            f = servo_hold({name: _rec(bench, f"servo_hold_{name}.raw") for name in HOLD_PRESETS})
         else:
             f = {"channel": channel, "offset": offset, "linearity": linearity, "startup": startup,
-                 "clkgen": clkgen}[bench](_rec(bench))
+                 "clkgen": clkgen, "modes": modes}[bench](_rec(bench))
     except (MeasureError, KeyError) as e:
         print(f"post {bench}: {e}", file=sys.stderr)
         return 1

@@ -2,11 +2,6 @@
 * A binary tree of CMOS two-way muxes: level k is steered by TRIM[k]; TRIM = 0 selects tap 0 (lowest gain),
 * 31 selects tap 31 (highest gain). The selected tap drives only a buffer gate, so no signal current flows
 * through the switches and their on-resistance (tens of % over corners) cannot move the gain (architecture, Trim).
-* Ports: TP0..TP31 TN0..TN31  taps of ina_core (0.78-1.35 V over corners)
-*        OP ON                 selected taps, to the srf_buf inputs
-*        TRIM0..TRIM4          code, CMOS levels (TRIM4 is the MSB); reset code 10000
-*        VDD VSS
-* Current: none static (five inverters switch only when the code is written).
 
 * one two-way mux: S=0 passes A, S=1 passes B. Minimum devices (NMOS 0.42/0.15, PMOS 0.84/0.15): each stage
 * loads the tree with <1 fF, five in series are ~40 kOhm at most into a ~0.1 pF buffer gate (tau ~4 ns).
@@ -23,19 +18,35 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends trim_tap_inv
 
+* select delay, Y follows A a few hundred ns later. gim_ctrl loads a new code on a CLK8K rising edge, within a few ns
+* of the SRF hold opening on the same edge, so an undelayed code could move the taps while the output still tracks.
+* A long-L inverter charges a MIM node, and an L=1 inverter reads the ramp (its crow-bar current is bounded by L).
+.subckt trim_tap_delay A Y VDD VSS
+XN R A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L sets the falling ramp
+XP R A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorter L for the weaker PMOS: both edges alike
+XC R VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ ~0.65 pF: selects move 153-474 ns into the hold over the corners (bench modes, trim_lead_ns)
+XNR Y R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPR Y R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends trim_tap_delay
+
 .subckt trim_tap TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29 TN30 TN31
 + OP ON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
-* select lines: S = TRIM buffered by two inverters (clean edges, pin load one gate), SB = its complement
-XIB0 TRIM0 SB0 VDD VSS trim_tap_inv
+* select lines: S = TRIM through an inverter (pin load one gate), the delay and another inverter; SB = its complement
+XIB0 TRIM0 TB0 VDD VSS trim_tap_inv
+XID0 TB0 SB0 VDD VSS trim_tap_delay
 XIS0 SB0 S0 VDD VSS trim_tap_inv
-XIB1 TRIM1 SB1 VDD VSS trim_tap_inv
+XIB1 TRIM1 TB1 VDD VSS trim_tap_inv
+XID1 TB1 SB1 VDD VSS trim_tap_delay
 XIS1 SB1 S1 VDD VSS trim_tap_inv
-XIB2 TRIM2 SB2 VDD VSS trim_tap_inv
+XIB2 TRIM2 TB2 VDD VSS trim_tap_inv
+XID2 TB2 SB2 VDD VSS trim_tap_delay
 XIS2 SB2 S2 VDD VSS trim_tap_inv
-XIB3 TRIM3 SB3 VDD VSS trim_tap_inv
+XIB3 TRIM3 TB3 VDD VSS trim_tap_inv
+XID3 TB3 SB3 VDD VSS trim_tap_delay
 XIS3 SB3 S3 VDD VSS trim_tap_inv
-XIB4 TRIM4 SB4 VDD VSS trim_tap_inv
+XIB4 TRIM4 TB4 VDD VSS trim_tap_inv
+XID4 TB4 SB4 VDD VSS trim_tap_delay
 XIS4 SB4 S4 VDD VSS trim_tap_inv
 XMP0_0 TP0 TP1 MP0_0 S0 SB0 VDD VSS trim_tap_mux2
 XMP0_1 TP2 TP3 MP0_1 S0 SB0 VDD VSS trim_tap_mux2

@@ -2,7 +2,7 @@
 """Writes ip/trim_tap.sp: the 5-bit binary-tree tap selector (31 two-way CMOS muxes a side).
 
 The tree is regular, so its 62 mux lines are written out by this script rather than typed;
-the device sizes and their reasons live in the two small subcircuits below, which this script
+the device sizes and their reasons live in the small subcircuits below, which this script
 copies verbatim. Run: python3 tools/gen_trim_tap.py > ip/trim_tap.sp
 """
 
@@ -11,11 +11,6 @@ HEADER = """\
 * A binary tree of CMOS two-way muxes: level k is steered by TRIM[k]; TRIM = 0 selects tap 0 (lowest gain),
 * 31 selects tap 31 (highest gain). The selected tap drives only a buffer gate, so no signal current flows
 * through the switches and their on-resistance (tens of % over corners) cannot move the gain (architecture, Trim).
-* Ports: TP0..TP31 TN0..TN31  taps of ina_core (0.78-1.35 V over corners)
-*        OP ON                 selected taps, to the srf_buf inputs
-*        TRIM0..TRIM4          code, CMOS levels (TRIM4 is the MSB); reset code 10000
-*        VDD VSS
-* Current: none static (five inverters switch only when the code is written).
 """
 
 SUBCKTS = """\
@@ -33,6 +28,17 @@ XPB B SB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends trim_tap_inv
+
+* select delay, Y follows A a few hundred ns later. gim_ctrl loads a new code on a CLK8K rising edge, within a few ns
+* of the SRF hold opening on the same edge, so an undelayed code could move the taps while the output still tracks.
+* A long-L inverter charges a MIM node, and an L=1 inverter reads the ramp (its crow-bar current is bounded by L).
+.subckt trim_tap_delay A Y VDD VSS
+XN R A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L sets the falling ramp
+XP R A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorter L for the weaker PMOS: both edges alike
+XC R VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ ~0.65 pF: selects move 153-474 ns into the hold over the corners (bench modes, trim_lead_ns)
+XNR Y R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPR Y R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends trim_tap_delay
 """
 
 
@@ -54,9 +60,10 @@ def main():
     ports_n = " ".join(f"TN{i}" for i in range(32))
     out = [HEADER, SUBCKTS]
     out.append(f".subckt trim_tap {ports_p}\n+ {ports_n}\n+ OP ON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS")
-    out.append("* select lines: S = TRIM buffered by two inverters (clean edges, pin load one gate), SB = its complement")
+    out.append("* select lines: S = TRIM through an inverter (pin load one gate), the delay and another inverter; SB = its complement")
     for k in range(5):
-        out.append(f"XIB{k} TRIM{k} SB{k} VDD VSS trim_tap_inv")
+        out.append(f"XIB{k} TRIM{k} TB{k} VDD VSS trim_tap_inv")
+        out.append(f"XID{k} TB{k} SB{k} VDD VSS trim_tap_delay")
         out.append(f"XIS{k} SB{k} S{k} VDD VSS trim_tap_inv")
     out += tree("P", "OP")
     out += tree("N", "ON")

@@ -129,6 +129,21 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
 - The input chopper's Ron was ~4.8 kΩ a switch at slow (noise 12 nV/√Hz): at 0.7 V and 1.62 V, 0 °C, the PMOS is
   off and the NMOS has ~0.1 V of overdrive after body effect. Fix: NMOS W = 8 µm (noise row at slow 36.9 → 35.0).
 
+## trim_tap and the mode changes
+
+- **The trim code raced the SRF hold.** On the first run of the modes bench (tt), gim_ctrl's new code reached
+  trim_tap's select lines 4.2 ns after the CLK8K edge, while the SRF hold opened 2.6–3.8 ns after it, so the taps
+  moved only 1.2–1.6 ns inside the hold. A slower SRF path or faster logic would have switched the taps while the
+  output tracks. Cause: the select buffers were two minimum inverters with no delay. Fix: each select bit runs
+  through a delay cell (an NMOS 0.42/16 and PMOS 0.42/5 inverter charging a 0.65 pF MIM, read by an L = 1 inverter).
+  The selects now move 153–474 ns into the hold over the corners (bench modes, trim_lead_ns), and static benches are
+  unchanged (no static current).
+- **Enabling the servo disturbs the output beyond the hold.** Bench modes, with 100 mV at the output: 1.80 / 1.30 /
+  2.11 mV (tt / slow / fast), read from 3 µs after the hold and decaying over about 40 µs. A static scratch run
+  (choppers held, SEN stepped, 10 mV input, tt) showed both servo_gm2 outputs sourcing about 20 µA together for
+  about 4 µs after the enable, and the output dipping 36 mV; with no input, 162 µV. Trim and CHOP_EN changes stay
+  under 5 µV.
+
 ## Benches and tools
 
 - **Newton in ngspice took ~9 iterations a time point and 20–40 ms a point on the whole channel** (the Sparse solver);
