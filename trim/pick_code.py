@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-"""Picks the typical trim code from an .ac sweep of all 32 codes at the typical corner (a stand-in until the
-successive-approximation search on the chopped channel exists).
+"""Cross-check of the tester trim: the .ac sweep of all 32 codes at the typical corner and the code nearest 10.
 
 Runs the bench trim_sweep (trim/sweep.sp) through the sign-off tool at the typical corner (tt, 27 C, 1.8 V), so the
 core is the drawn one (make extract first) and the other leaves are their schematics, reads the 32 gains it prints,
-picks the code whose gain is closest to 10, and writes:
-  trim/sweep_tt.txt          the recorded sweep (code, gain, error in %), with the command that made it
-  trim/typical_code.spice    .param trim_code=N, read by the channel benches
-Usage: python3 trim/pick_code.py [--check]   (--check: run the sweep and compare with the committed files only)
+picks the code whose gain is closest to 10, writes the recorded sweep (code, gain, error in %) to trim/sweep_tt.txt,
+and compares its pick with the code of the tester trim in trim/typical_code.spice (make trim), which it never writes.
+Usage: python3 trim/pick_code.py
 """
 import os
 import re
@@ -50,24 +48,20 @@ def pick(gains):
 def main(argv):
     gains = run_sweep()
     code = pick(gains)
+    typical = re.search(r"^\.param trim_code=(\d+)\s*$", open(os.path.join(ROOT, "trim", "typical_code.spice")).read(),
+                        re.M)
+    if typical is None:
+        raise SystemExit("pick_code: trim/typical_code.spice holds no trim_code")
     lines = ["# .ac sweep of the trim codes at typical (tt, 1.8 V, 27 C), 40 Hz, choppers held (RST_N low)",
-             "# made by: python3 trim/pick_code.py (bench trim_sweep, deck trim/sweep.sp; the core extracted from its",
-             "# layout, the other leaves schematic)",
+             "# made by: python3 trim/pick_code.py (make trim-sweep; bench trim_sweep, deck trim/sweep.sp; the core",
+             "# extracted from its layout, the other leaves schematic)",
              "# code  gain      error_%"]
     lines += [f"{c:4d}  {g:.5f}  {100 * (g / TARGET - 1):+.3f}" for c, g in sorted(gains.items())]
-    lines.append(f"# picked: {code} (gain {gains[code]:.5f}); its neighbours: "
+    lines.append(f"# nearest to 10: {code} (gain {gains[code]:.5f}); its neighbours: "
                  + ", ".join(f"{c}: {gains[c]:.5f}" for c in (code - 1, code + 1) if 0 <= c < 32))
+    lines.append(f"# the tester trim (trim/typical_code.spice) holds code {typical.group(1)}")
     text = "\n".join(lines) + "\n"
-    spice = ("* Typical trim code read by the channel benches. Written by trim/pick_code.py: the code whose .ac gain at\n"
-             "* 40 Hz (choppers held, typical corner) lies closest to 10, from the sweep recorded in trim/sweep_tt.txt.\n"
-             "* It stands until the successive-approximation search on the chopped channel (make trim) replaces it.\n"
-             f".param trim_code={code}\n")
-    if "--check" in argv:
-        old = open(os.path.join(ROOT, "trim", "typical_code.spice")).read()
-        print(text, end="")
-        return 0 if old == spice else 1
     open(os.path.join(ROOT, "trim", "sweep_tt.txt"), "w").write(text)
-    open(os.path.join(ROOT, "trim", "typical_code.spice"), "w").write(spice)
     print(text, end="")
     return 0
 
