@@ -6,13 +6,15 @@
 #   make trim     the tester trim at typical: the successive-approximation search on the chopped channel
 #                 (trim/sar.py), which writes trim/typical_code.spice and its record trim/sar_tt.txt
 #   make trim-sweep   the .ac sweep of the 32 trim codes at typical, a cross-check of the search
+#   make model-records   the model's parameters at each corner, then its long records (model/records/) and the
+#                 datasheet's model plots
 #   make deps     the pinned Python packages (make and make test install them when one is missing)
 PY ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel test pytest signoff trim trim-sweep deps pydeps layout extract clean
+.PHONY: all channel test pytest signoff trim trim-sweep model-records deps pydeps layout extract clean
 
 all: pydeps channel
 
@@ -60,6 +62,17 @@ trim: pydeps extract
 
 trim-sweep: extract
 	$(PY) trim/pick_code.py
+
+MODEL_CORNERS := tt slow fast
+MODEL_RUNS := build/model
+
+# the model's block parameters at each corner (bench model_blocks, ~1.5 min a corner), then the long records in
+# model/records/ and the datasheet plots doc/gain_vs_frequency.png and doc/noise_spectrum.png
+model-records: pydeps extract
+	@for c in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/gimchopina.toml model_blocks --corner $$c --out $(MODEL_RUNS)/$$c || exit 1; \
+	done
+	$(PY) -m model.records $(foreach c,$(MODEL_CORNERS),--params $(c)=$(MODEL_RUNS)/$(c)/spec/model_blocks/$(c)/model_params.json) --out model/records --plots doc
 
 clean:
 	rm -rf build

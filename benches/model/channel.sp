@@ -1,0 +1,15 @@
+* Whole channel on transistors for the model's comparison, under the conditions of benches/channel.sp: chopping on,
+* typical trim code, servo on with C_S preset, a 1 mV 40 Hz tone through 10 kOhm. Only the outputs and the
+* electrode sources are saved, over 2 ms of settling and one 40 Hz period.
+.param tone_dm=1m tone_cm=0 ftone=40 vos_e=0 chop_en=1 servo_en=1 t_rst=10u ac_dm=0 ac_cm=0
+.param cs_pre=0 vcs_cm=1.3 t_pre=5u st1=0 st2=0 st3=0 st4=0 ts1=1 ts2=2 ts3=3
+.include "../../trim/typical_code.spice"
+.include "../../ip/gimchopina.sp"
+.include "../inc/harness.sp"
+.options klu
+.save v(outp) v(outn) v(eps) v(ens)
+.control
+set num_threads=1
+tran 0.5u 27.01m 0 2u
+write model_channel.raw v(outp) v(outn) v(eps) v(ens)
+.endc

@@ -1,0 +1,106 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from model import blocks, channel
+from model.measure import MeasureError
+from model.params import ParamsError, netlist_source
+
+OFFSET = 50e-3              # electrode offset of the acquisition, V
+ACQUIRE_BAND = 1e-3         # output band of a settled acquisition, V
+ACQUIRE_RUN = 20.0          # s
+PARAMS_FILE = "model_params.json"
+
+
+def model_figures(p):
+    gain = channel.channel_gain(p)
+    codes = channel.gains_by_code(p)
+    tau = channel.settling_tau(p.bandwidth)
+    acquire = []
+    for sign in (1, -1):
+        times, v_out, _ = channel.servo_run(p, lambda t, s=sign: s * OFFSET, ACQUIRE_RUN, step=5e-3)
+        acquire.append(channel.settle_time(times, v_out, ACQUIRE_BAND))
+    noise = channel.noise_parts(p, [10.0])
+    return {
+        "gain_model": gain.real,
+        "gain_err_pct": channel.gain_error_pct(gain.real),
+        "trim_step_pct": 100 * float(np.mean(np.diff(codes))) / gain.real,
+        "core_gain": abs(p.core_gain),
+        "buffer_gain": abs(p.buffer_gain),
+        "input_factor": channel.input_factor(2 * p.r_electrode, p.input_capacitance, p.f_chop, p.t_hold),
+        "r_sc_mohm": 1e-6 * channel.switched_cap_resistance(p.input_capacitance, p.f_chop),
+        "hold_pct": 100 * p.hold_share,
+        "spike_residue_pct": 100 * channel.spike_residue(tau, p.t_hold, p.f_chop),
+        "servo_corner_hz": channel.servo_corner(p.gm1, p.gm2, p.transimpedance, p.c_s),
+        "gm1_us": 1e6 * p.gm1,
+        "gm2_us": 1e6 * p.gm2,
+        "rt_kohm": 1e-3 * p.transimpedance,
+        "gm1_limit_na": 1e9 * channel.gm1_limit(p),
+        "acquire_s": max(acquire),
+        "offset_uv_per_mv": 1e6 * channel.residual_offset(1e-3, p.duty_error),
+        "linearity_pct": 100 * abs(channel.level_gain(p, 20e-3) / channel.level_gain(p, 1e-3) - 1),
+        "noise_nv": 1e9 * float(noise["core"][0]),
+        "fold_factor": channel.fold_factor(p.hold_share, channel.noise_bandwidth(p), p.f_clock),
+        "noise_10hz_nv": 1e9 * float(noise["total"][0]),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("--blocks-only", action="store_true", help="simulate the blocks and fit the model only")
+    args = parser.parse_args(argv)
+    try:
+        folder, header, netlist = (os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST"))
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as e:
+        print(f"model: {e.args[0]} is not set (the bench runs under signoff)", file=sys.stderr)
+        return 1
+
+    # One deck runs in the background: the transistor channel, or clkgen when the channel is not asked for.
+    job = None
+    try:
+        code, harness = blocks.read_project_inputs()
+        background = "clkgen" if args.blocks_only else "channel"
+        job = blocks.start(folder, background, header, netlist)
+        records = {} if args.blocks_only else blocks.run(folder, "clkgen", header, netlist)
+        records.update(blocks.run(folder, "core", header, netlist))
+        levels = blocks.levels(records["model_core_op"])
+        records.update(blocks.run(folder, "servo", header, netlist,
+                                  {"vo_cm": levels["output_level"], "vs_lvl": levels["s_level"]}))
+        with open(netlist, errors="replace") as stream:
+            source = netlist_source(stream.read())
+        if args.blocks_only:
+            records.update(blocks.finish(folder, "clkgen", job))
+            job = None
+        params = blocks.params_from_records(corner, records, code, harness, source)
+        with open(os.path.join(folder, PARAMS_FILE), "w") as stream:
+            stream.write(params.to_json())
+        figures = model_figures(params)
+        if job:
+            channel_records = blocks.finish(folder, "channel", job)
+            job = None
+            measured = blocks.transistor_gain(channel_records["model_channel"])
+            figures["gain_transistors"] = measured
+            figures["gain_diff_pct"] = 100 * abs(figures["gain_model"] - measured) / abs(measured)
+    except (OSError, blocks.SimulationError, MeasureError, ParamsError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    finally:
+        if job:
+            job[0].kill()
+            job[0].wait()
+            job[1].close()
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
