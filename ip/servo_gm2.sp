@@ -8,7 +8,9 @@
 * the push control is limited by MNF's 0.2 uA.
 * The follower loop's gain grows with the class-AB current (the pull or push gm), so Y carries CY with a series
 * resistor RZ: the zero keeps the margin at full current, where the crossover moves from ~55 kHz to 1.5-11 MHz.
-* VDD current at Vc = 0 about 1.1 uA (tt, DC sweep less servo_gm1's share).
+* VDD current at Vc = 0 about 1.1 uA (tt, DC sweep less servo_gm1's share), drawn with SEN low as well: the follower
+* loops and the class-AB bias run while the servo is off and SEN cuts only the output legs, so nothing starts up at
+* enable (a cold start sourced ~20 uA of common mode into the core for ~4 us).
 .subckt servo_gm2 CSP CSN IOP ION SEN IB VDD VSS
 XCORE CSP CSN IOP ION YP YN YP YN SEN IB VDD VSS servo_gm2_core
 .ends servo_gm2
@@ -16,9 +18,10 @@ XCORE CSP CSN IOP ION YP YN YP YN SEN IB VDD VSS servo_gm2_core
 * core with each follower loop's level-shift gate (GFP/GFN) on its own port, so a bench can break that loop
 * between Y and the gate; servo_gm2 ties them
 .subckt servo_gm2_core CSP CSN IOP ION YP YN GFP GFN SEN IB VDD VSS
-* ---- enable: SENB = not SEN
-XMPI SENB SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, static
-XMNI SENB SEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, static
+* ---- enable: SW = not SEN, falling slowly
+XMPW SW SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ SEN low: output legs cut at once
+XMNW SW SEN SWS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNWL SWS IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one 50 nA unit: SW falls over ~0.5 us, so the legs join gently
 * ---- bias: IB (0.25 uA) into diode MNB, copies by W at equal L
 XMNB1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, 5 units of 1/4 (50 nA each): equal W for exact ratios (W bins do not scale)
 XMNB2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode unit
@@ -31,17 +34,16 @@ XMPB1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XMPB2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS reference diode, 2 units of 1/4
 * translinear reference of the class-AB loop: K = Vgs(D2) + Vgs(D1) at Is = 50 nA
 XMPS K PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Is = 50 nA, 1 unit
-XD2 K K KM VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ replica of MNPC; W sets the rest current
+XD2 K K KM VSS sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ replica of MNPC; W sets the rest current, ~40 nA a unit at fast (at W=24 servo_noise rose there once the enable no longer leaked into A and B)
 XD1 KM KM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the pull unit
-XMNSK K SENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ SEN=0: K to VSS
 * ---- two identical halves; R2 between their X nodes sets Gm2
-XHP CSP IOP XP YP GFP SEN SENB IB PB K VDD VSS servo_gm2_half
-XHN CSN ION XN YN GFN SEN SENB IB PB K VDD VSS servo_gm2_half
+XHP CSP IOP XP YP GFP SW IB PB K VDD VSS servo_gm2_half
+XHN CSN ION XN YN GFN SW IB PB K VDD VSS servo_gm2_half
 XR2 XP XN VSS sky130_fd_pr__res_high_po w=0.69 l=248 $ ~128 kOhm: Gm2 = 2/R2 ~ 14 uS at the outputs
 .ends servo_gm2_core
 
 * one half: input IN, output OUT, follower node X
-.subckt servo_gm2_half IN OUT X Y G SEN SENB IB PB K VDD VSS
+.subckt servo_gm2_half IN OUT X Y G SW IB PB K VDD VSS
 * FOLLOWER
 XM1 Y IN X VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, weak inversion at 0.2 uA; small for the loop's speed (its flicker is the open servo_noise row)
 XMPT1 Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units of 50 nA: I1 = 0.2 uA into Y
@@ -75,17 +77,16 @@ XRNX VSS_X VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ pull degeneration, tw
 
 * OUTPUT PAIR, TWO UNITS
 * copies of the X unit: the output carries twice the X pair's current, so the servo current is drawn once
-XMPO1 OUT A VDD_O1 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPO1 OP A VDD_O1 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRPO1 VDD VDD_O1 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-XMPO2 OUT A VDD_O2 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPO2 OP A VDD_O2 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRPO2 VDD VDD_O2 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-XMNO1 OUT B VSS_O1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNO1 ON B VSS_O1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRNO1 VSS_O1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40
-XMNO2 OUT B VSS_O2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNO2 ON B VSS_O2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRNO2 VSS_O2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40
 
 * ENABLE
-XMPSA A SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNSB B SENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNSY Y SENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPSO OP SW OUT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ push leg switch, ~3 kOhm at slow; L=0.25 because at L=0.15 it leaks ~2 nA into the S nodes at fast with SEN low
+XMNSO OUT SW ON VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull leg switch, PMOS too (an NMOS would not turn on at OUT ~1.4 V at slow); as XMPSO, so their charges cancel
 .ends servo_gm2_half

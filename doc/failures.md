@@ -142,7 +142,12 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   2.11 mV (tt / slow / fast), read from 3 µs after the hold and decaying over about 40 µs. A static scratch run
   (choppers held, SEN stepped, 10 mV input, tt) showed both servo_gm2 outputs sourcing about 20 µA together for
   about 4 µs after the enable, and the output dipping 36 mV; with no input, 162 µV. Trim and CHOP_EN changes stay
-  under 5 µV.
+  under 5 µV. Cause: SEN low pulled servo_gm2's follower loops and class-AB gates to the rails, so every loop had to
+  start up at the enable. Fix: the follower loops and the class-AB bias run while the servo is off, and SEN cuts
+  only the output legs, through PMOS switches (L = 0.25, because at L = 0.15 they leaked ~2 nA into the S nodes at
+  fast) driven by a gate that falls over ~0.5 µs. The class-AB replica D2 went from W = 24 to 28 µm, because at 24
+  servo_noise rose at fast once the enable no longer leaked into the gates. Bench modes: 38.1 / 31.6 / 45.5 µV
+  (tt / slow / fast), servo_gm2 now draws its ~1.1 µA with the servo off as well.
 
 ## Benches and tools
 
