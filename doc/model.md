@@ -101,15 +101,15 @@ Block figures of the `model_blocks` runs named in model/records/:
 | SRF width (µs) | 12.47 | 13.36 | 11.55 |
 | R_T (kΩ) | 90.0 | 100.8 | 78.8 |
 | Gm1 (µS) | 2.54 | 2.58 | 2.38 |
-| Gm2 (µS) | 13.7 | 12.4 | 15.2 |
-| servo corner (Hz) | 0.500 | 0.512 | 0.453 |
+| Gm2 (µS) | 13.7 | 12.3 | 15.1 |
+| servo corner (Hz) | 0.498 | 0.510 | 0.450 |
 | Gm1 limit (nA) | 55.7 | 51.2 | 61.9 |
 | noise floor, held (nV/√Hz) | 31.8 | 31.2 | 33.8 |
 | folding factor (estimate) | 1.161 | 1.201 | 1.119 |
 | gain error at code 16 (%) | 0.149 | 0.392 | 0.048 |
 
-The servo corners agree with row servo_corner_lo of the loop_servo bench (0.500, 0.513 and 0.452 Hz in the CI
-run of commit 3c4accb), and V_c at +50 mV (0.388 V at tt) with doc/operating-point.md.
+The servo corners agree with row servo_corner_lo of the loop_servo bench (0.498, 0.511 and 0.451 Hz at tt, slow
+and fast, `signoff sim` runs of loop_servo on the servo_gm2 of commit 36dc01a), and V_c at +50 mV (0.388 V at tt) with doc/operating-point.md.
 
 ## Records
 
@@ -126,9 +126,9 @@ Acquisition (model/records/acquisition.txt):
 
 | corner | settle to 1 mV (s) | settle to 0.1 mV (s) | closed form, 1 mV (s) |
 |---|---|---|---|
-| tt | 8.07 | 8.83 | 7.64 |
+| tt | 8.07 | 8.83 | 7.65 |
 | slow | 8.84 | 9.67 | 8.14 |
-| fast | 7.54 | 8.34 | 7.21 |
+| fast | 7.55 | 8.35 | 7.22 |
 
 Both polarities give the same times. Most of it is slewing at Gm1's limit of 51 to 62 nA into 1 µF.
 

@@ -1,0 +1,150 @@
+# gimchopina datasheet
+
+gimchopina is one channel of a chopper-stabilised current-feedback instrumentation amplifier for wearable ECG and
+EEG front ends, delivered as a hard macro on SKY130. The differential input is chopped at 4 kHz ahead of a
+current-feedback core with a gain of 10, demodulated after two unity-gain buffers, and held during every chopper
+edge by a spike-removal filter. A DC servo feeds a current back into the core, which cancels up to ±50 mV of
+electrode offset and sets a 0.5 Hz high-pass corner. A 5-bit tap on the feedback resistor trims the gain at test.
+The macro makes its own chopper phases and hold pulse from an 8 kHz clock, and takes one 1 µA bias current. The
+technique follows *Low-power low-noise analog signal conditioning chip with on-chip drivers for healthcare
+applications* (Microelectronics Journal 43, 2012), sections 3.1 to 3.4.
+
+The supply is 1.62 to 1.98 V and the temperature range 0 to 70 °C. The input common mode is 0.7 V.
+
+## Signal path
+
+- The input chopper swaps INP and INN at 4 kHz ahead of the core's gates (G+ and G−).
+- The core (ina_core) holds each input device's source at its gate plus a fixed Vsg, so the input voltage appears
+  across RL1 (8 units of 1.25 kΩ). The same current flows on through each half of RL2, and the selected tap reads
+  (1 + 2 R_tap/RL1) times the input. Each input is a weak-inversion PMOS (W/L = 1400/0.25) in its own n-well tied to
+  its source, with a Vds-holding device above its drain, a cascoded NMOS tail, and an NMOS voltage-feedback device
+  that sinks the string current. An internal common-mode loop senses the RL1 centre tap.
+- trim_tap selects one of 32 taps per side. The selected tap drives only a buffer gate, so the switches carry no
+  signal current and their resistance does not move the gain.
+- Two folded-cascode buffers (srf_buf) drive the demodulator. They sit inside the chopper pair, so their offset
+  and flicker noise are chopped away.
+- The sample switches (srf_sw) open for about 12.5 µs after each CLK8K rising edge (the SRF pulse, 10 % of the
+  time) and hold the outputs on a 2 pF MIM plus the 10 pF load while the chopper edges settle.
+- The servo integrates OUTP − OUTN with servo_gm1 into the off-chip capacitor C_S on CSP and CSN. servo_gm2 turns
+  the capacitor voltage Vc into a class-AB current that the feedback chopper steers into the RL1 ends, so the
+  output is pulled back towards zero. The unity-gain frequency of this loop is the high-pass corner.
+
+## Pins
+
+| pin | type | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | analog in | electrode inputs, common mode 0.7 V, through the electrode impedance (10 kΩ in the benches) |
+| OUTP, OUTN | analog out | outputs, common mode 0.95 to 1.25 V over the corners, for a 10 pF load each |
+| CSP, CSN | analog | servo capacitor, one 1 µF between the pins (off-chip, up to 20 pF of pad and board to ground) |
+| IBIAS | bias | 1 µA into the pin |
+| CLK8K | digital in | 8 kHz clock, 50 % duty, CMOS levels (Schmitt input) |
+| RST_N | digital in | asynchronous reset, active low: P1 on, SRF off, servo off |
+| CHOP_EN | digital in | 1 = chopping; 0 parks the choppers in phase 1 (the SRF pulse keeps firing) |
+| SERVO_EN | digital in | 1 = servo on (taken only while CHOP_EN = 1); 0 cuts both transconductors and C_S holds |
+| TRIM4..TRIM0 | digital in | gain code, TRIM4 the MSB; 0 selects the lowest gain, 31 the highest |
+
+CHOP_EN and SERVO_EN are latched inside the macro at the delayed chop edge, about 0.2 µs after each CLK8K rising
+edge and so inside the SRF hold. The gain of a code is 9.375 + 0.0405 × code by design (1 + 2 R_tap/RL1), which is
+about 0.41 % of the gain for one step.
+
+## Configuration register
+
+The digital side holds the mode and trim pins in gim_ctrl (rtl/gim_ctrl.sv), a serial register clocked by
+CLK8K. Its outputs drive TRIM4..TRIM0, CHOP_EN and SERVO_EN.
+
+| pin | direction | function |
+|---|---|---|
+| CLK8K | in | SDI and CSB are sampled, and the outputs change, on its rising edge |
+| RST_N | in | asynchronous reset, active low; release it with CSB high |
+| CSB | in | frame select, active low; the host changes it on CLK8K falling edges |
+| SDI | in | serial data, MSB first; the host changes it on CLK8K falling edges |
+
+| frame bit, first to last | D6 | D5 | D4 | D3 | D2 | D1 | D0 |
+|---|---|---|---|---|---|---|---|
+| field | TRIM4 | TRIM3 | TRIM2 | TRIM1 | TRIM0 | CHOP_EN | SERVO_EN |
+| reset value | 1 | 0 | 0 | 0 | 0 | 1 | 1 |
+
+- A frame is the bits sampled while CSB is low. It is applied at the first CLK8K rising edge at which CSB is
+  sampled high, and only if it holds exactly 7 bits. A frame of any other length is discarded and the outputs keep
+  their values.
+- The outputs change only at CLK8K rising edges, so a new trim code or mode reaches the macro at the start of an
+  SRF hold.
+- RST_N low sets the reset values at once, without a clock, and clears a partial frame.
+
+The register is synthesised and routed through the kit's stock OpenROAD flow on sky130hd (flow/), checked by a
+self-checking Icarus testbench and a reset test (rtl/tb/).
+
+## Tester trim procedure
+
+The gain is trimmed once at test, at typical conditions, by a successive-approximation search on the running
+channel (trim/sar.py, `make trim`):
+
+1. Power the macro, give IBIAS 1 µA and CLK8K 8 kHz, release RST_N with chopping and the servo on, and hold C_S
+   at its settled voltage (0 V for no electrode offset).
+2. Drive a 1 mV peak, 40 Hz differential tone into INP and INN through 10 kΩ per side.
+3. For each bit from TRIM4 down to TRIM0, set that bit on top of the bits kept so far, wait 2 ms, and measure the
+   gain as the 40 Hz component of OUTP − OUTN over one whole period divided by that of the input (a DFT). Keep the
+   bit if the gain is at or below 10.
+4. The search ends with two neighbouring codes measured on the way: the highest code kept (gain at or below 10)
+   and the one above it. Program the one whose gain lies nearer to 10. Its error is then at most half a step.
+
+The code found at typical is written to trim/typical_code.spice, which every channel bench reads. The record of
+each step is trim/sar_tt.txt. The model runs the same search (model/trim.py) on the .ac gain of every code of each
+mismatch sample (row model_trim).
+
+## Electrical characteristics
+
+Each row below holds at tt (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast
+(ff, 1.98 V, 70 °C, resistors and capacitors low) unless the row names fewer corners. Min and max run over the
+corners and, for rows with mismatch samples, over the fixed-seed samples. In the source column, "extracted" means
+the core is its extracted layout (capacitance only) and every other block its schematic, and "schematic" means the
+bench holds no core. Stretch rows gate nothing.
+
+<!-- figure table: written by tools/datasheet_table.py -->
+<!-- end of figure table -->
+
+## Curves
+
+![Gain against frequency](gain_vs_frequency.png)
+
+The channel gain against frequency from the model at tt, with the servo's high-pass corner near 0.5 Hz
+(make model-records, parameters from block simulations of the extracted core and the schematic blocks).
+
+![Input noise spectrum](noise_spectrum.png)
+
+The input-referred noise from the model at tt: the core's floor from .noise with the choppers held, times the
+estimated folding of the SRF hold, and the servo's share below 100 Hz (servo_gm2's noise dominates it, the open row
+servo_noise). ngspice has no periodic noise analysis, so the chopped floor is an estimate.
+
+![Channel record](channel_tone.png)
+
+The channel at typical with a 1 mV 40 Hz tone, the input times 10 against OUTP − OUTN over one 40 Hz period
+(extracted core, `make`).
+
+![Layout of the core](ina_core_layout.png)
+
+The drawn core (layout/ina_core.py), 542.8 × 222.0 µm. The inputs sit in four interleaved wells in common
+centroid, and the RL1 and RL2 units are interdigitated in two rows.
+
+## Block ports
+
+| block | ports | bias | VDD current (tt) |
+|---|---|---|---|
+| chopper | A, B in; YA, YB out; P1, P1B, P2, P2B phases | none | none (static CMOS) |
+| ina_core | GP, GN gates; SP, SN RL1 ends (servo current in); FP, FN string ends and FPD, FND feedback drains (joined at the top level); TP0..TP31, TN0..TN31 taps | IBN 1 µA in, IBP 1 µA out, IREF 0.75 µA in | about 16 µA |
+| trim_tap | TP0..TP31, TN0..TN31 taps in; OP, ON out; TRIM0..TRIM4 | none | none (static CMOS) |
+| srf_buf | IN, FB (wired to OUT at the top level), OUT | IB 0.25 µA in | 2 × I_top (1.45 to 1.58 µA each) plus 0.125 µA |
+| srf_sw | IN, OUT, SRF (high = hold) | none | none |
+| servo_gm1 | INP, INN from the outputs; CSP, CSN current out; SEN | IB 0.25 µA in | about 0.7 µA |
+| servo_gm2 | CSP, CSN in; IOP, ION current out; SEN | IB 0.25 µA in | about 1.1 µA at Vc = 0 |
+| clkgen | CLK8K, RST_N, CHOP_EN, SERVO_EN in; P1, P1B, P2, P2B, SRF, SRFB, SEN out | IB 0.25 µA in | only while its delay capacitors ramp |
+| bias | IBIAS in; one current out to each block | 1 µA from the pin | about 4 µA |
+
+The block currents are design values from the operating points in doc/operating-point.md and the block benches.
+The whole channel's supply current is the supply row above.
+
+## Limitations
+
+Every figure not met and every part not yet built stands in signoff/pending, which CI prints. The design review
+table is doc/design_review.rst and the design failures are in doc/failures.md.
