@@ -50,3 +50,11 @@ def test_every_bench_of_the_configuration_has_a_source():
     specs = dt.rows_of(os.path.join(dt.ROOT, "signoff", "gimchopina.toml"))
     missing = {s["figure"].split(".")[0] for s in specs} - set(dt.SOURCE)
     assert not missing
+
+
+def test_stretch_rows_are_judged_against_their_limits(tmp_path):
+    specs = [{"name": "noise_stretch", "figure": "noise.vn_nv", "max": 28, "unit": "nV/rtHz", "stretch": True}]
+    high = dt.values_of(write(tmp_path, [("noise_stretch", "tt", 31.8)]))
+    assert "| **missed** |" in dt.table(specs, high, {})
+    low = dt.values_of(write(tmp_path, [("noise_stretch", "tt", 27.0)]))
+    assert "| met |" in dt.table(specs, low, {})

@@ -7,6 +7,7 @@ Usage: python3 tools/datasheet_table.py "RUN LABEL" [RUN_FOLDER]
 """
 import csv
 import json
+import math
 import os
 import statistics
 import sys
@@ -91,6 +92,10 @@ def table(specs, values, status):
         everything = [v for corner in found.values() for v in corner]
         stretch = " (stretch)" if spec.get("stretch") else ""
         state = status.get(name, "not run")
+        if spec.get("stretch") and everything:
+            # stretch rows gate nothing, so the run's report leaves them out: judged here against their limits
+            inside = all(spec.get("min", -math.inf) <= v <= spec.get("max", math.inf) for v in everything)
+            state = "pass" if inside else "fail"
         result = {"pass": "met", "fail": "**missed**", "pending": "**missed** (pending)"}.get(state, f"**{state}**")
         if not everything:
             lines.append(f"| {name}{stretch} | {limit_text(spec)} | {spec.get('unit', '')} | – | – | – | {result} | "

@@ -74,6 +74,17 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   27 ms record); the record takes 497 s instead of 760 s. The comb is gone from the harnesses; SRF widths are read at
   the simulator's own steps (clkgen: 11.7–13.0 µs at tt, where the comb gave 12.5).
 
+- **Open: the divider flop flips its master at the clock edge in one mismatch sample.** CI run of c171d08, row
+  offset: sample 4 reads 120.2 µV against 100 (the other 19 at most 2.3 µV), and cmrr_chop's sample 4 reads 53.4 dB.
+  The chopped output misses one phase toggle in about 3 ms (also with a 0.2 µs largest step, at another edge), so
+  the core's 0.95 mV offset is demodulated unevenly. Saved nodes of that sample show the cause in clkgen_dff: when
+  dclk rises, the slave's transmission gate joins mb, driven by a minimum NOR2, to the slave node s and its 200 fF
+  capacitor at the opposite level. The charge sharing pulls mb across the threshold of the L = 8 inverter, whose
+  output reaches m through the master keeper, now on. m falls from 1.8 V to 0.6 V within the 0.1 µs step and the
+  flop keeps its old state. The draw order of the mismatch changed with servo_gm2's new devices, so this sample is
+  new in this run. Fix not built yet: drive the slave from a buffer of mb, or take the keeper's input from a node
+  that the slave does not load.
+
 ## servo_gm1 / servo_gm2
 
 - servo_gm1's sign was reversed at first (the INP side folded into CSP); the two cascodes were swapped.
