@@ -72,10 +72,13 @@ minimum, typical and maximum over the corners, its source and this run. In every
 core is its extraction (capacitance only, fingers merged by tools/merge_fingers.py) and every other block its
 schematic.
 
-- gimchopina: SIGNOFF FAIL, 39 of 41 judged rows met. The offset row fails in mismatch sample 4 (120.2 µV against
-  100 µV, the other 19 samples at most 2.3 µV), because clkgen's divider flop misses a phase toggle in that sample
-  (doc/failures.md). servo_noise (355–465 nV/√Hz against 10) is the other miss. Both now stand in signoff/pending
-  with their cause, and the flop fix is not built yet.
+- gimchopina: SIGNOFF FAIL, 39 of 41 judged rows met. The offset row failed in mismatch sample 4 (120.2 µV against
+  100 µV, the other 19 samples at most 2.3 µV): the simulator crossed the edge of clkgen's delayed chop clock in
+  one 0.1 µs step and solved the divider flop into its old state, so one phase toggle was missed
+  (doc/failures.md). The transient harness now puts breakpoints just after each clock edge. `signoff sim` of
+  offset on the final tree then reads at most 1.86 µV over the same 20 samples, and channel at tt gives 10.0132 (supply 30.0 µA) in 13.2 min against 10–12 min before.
+  **The whole CI was not rerun after that change**, so every other figure here is from c171d08.
+  servo_noise (355–465 nV/√Hz against 10) is the other miss and stands in signoff/pending.
 - ina_core: SIGNOFF PASS (DRC, LVS, extraction, core_gain 10.006–10.042, area 120,490 µm²).
 - All three planted faults of gimchopina were caught: the swapped feedback-chopper phases by servo_chop, RL1 one unit
   short by model_trim (5.3–6.0 % of error in all 20 samples), and the reversed shift of gim_ctrl by

@@ -156,7 +156,9 @@ area 120,490 µm² (542.8 × 222.0 µm), and its row core_gain (the .ac gain at 
 10.017 / 10.042 / 10.006 at tt / slow / fast.
 
 Two rows are missed in this run. The offset row fails in one mismatch sample out of 20 (120.2 µV), where the
-divider flop of clkgen misses a phase toggle (doc/failures.md). The servo's in-band noise (servo_noise, about
+simulator stepped across the delayed chop edge and clkgen's divider missed a phase toggle (doc/failures.md). With
+breakpoints after each clock edge in the transient harness, `signoff sim` of offset reads at most 1.86 µV over the
+same 20 samples. The whole CI has not been rerun with that change. The servo's in-band noise (servo_noise, about
 400 nV/√Hz at 10 Hz) is far above its own 10 nV/√Hz row. Both stand in signoff/pending. The flow's fast corner is
 timed with the kit's fast Liberty at 1.95 V, 30 mV below the fast corner's supply, and the 5 % derate is taken to
 cover the difference.

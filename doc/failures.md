@@ -74,16 +74,16 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   27 ms record); the record takes 497 s instead of 760 s. The comb is gone from the harnesses; SRF widths are read at
   the simulator's own steps (clkgen: 11.7–13.0 µs at tt, where the comb gave 12.5).
 
-- **Open: the divider flop flips its master at the clock edge in one mismatch sample.** CI run of c171d08, row
-  offset: sample 4 reads 120.2 µV against 100 (the other 19 at most 2.3 µV), and cmrr_chop's sample 4 reads 53.4 dB.
-  The chopped output misses one phase toggle in about 3 ms (also with a 0.2 µs largest step, at another edge), so
-  the core's 0.95 mV offset is demodulated unevenly. Saved nodes of that sample show the cause in clkgen_dff: when
-  dclk rises, the slave's transmission gate joins mb, driven by a minimum NOR2, to the slave node s and its 200 fF
-  capacitor at the opposite level. The charge sharing pulls mb across the threshold of the L = 8 inverter, whose
-  output reaches m through the master keeper, now on. m falls from 1.8 V to 0.6 V within the 0.1 µs step and the
-  flop keeps its old state. The draw order of the mismatch changed with servo_gm2's new devices, so this sample is
-  new in this run. Fix not built yet: drive the slave from a buffer of mb, or take the keeper's input from a node
-  that the slave does not load.
+- **The divider flop kept its state at one clock edge in one mismatch sample.** CI run of c171d08, row offset:
+  sample 4 read 120.2 µV against 100 (the other 19 at most 2.3 µV), and cmrr_chop's sample 4 read 53.4 dB. The
+  chopped output missed one phase toggle in about 3 ms, so the core's 0.95 mV offset was demodulated unevenly.
+  Saved nodes of that sample showed the simulator taking one 0.1 µs step across the dclk edge, within which m of
+  clkgen_dff fell from 1.8 V to 0.6 V. The same sample with a 0.2 µs largest step still missed a toggle (at another
+  edge), and with 50 ns or 20 ns it missed none and read 0.03 and 1.1 µV, so the step across an edge that no source
+  marks is the cause, not the flop. The draw order of the mismatch changed with servo_gm2's new devices, which is
+  why the sample is new. Fix: the transient harness puts breakpoints every 50 ns from 0.1 to 0.7 µs after each
+  CLK8K rising edge, where dclk and the non-overlap delays fall (the earlier comb also covered the end of the SRF
+  pulse and cost half the run time again). `signoff sim` of offset, 20 samples: at most 1.86 µV.
 
 ## servo_gm1 / servo_gm2
 
