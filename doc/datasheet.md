@@ -159,7 +159,7 @@ Two rows are missed in this run. The offset row fails in one mismatch sample out
 simulator stepped across the delayed chop edge and clkgen's divider missed a phase toggle (doc/failures.md). With
 breakpoints after each clock edge in the transient harness, `signoff sim` of offset reads at most 1.86 µV over the
 same 20 samples. The whole CI has not been rerun with that change. The servo's in-band noise (servo_noise, about
-400 nV/√Hz at 10 Hz) is far above its own 10 nV/√Hz row. Both stand in signoff/pending. The flow's fast corner is
+400 nV/√Hz at 10 Hz) is far above its own 10 nV/√Hz row and stands in signoff/pending. The flow's fast corner is
 timed with the kit's fast Liberty at 1.95 V, 30 mV below the fast corner's supply, and the 5 % derate is taken to
 cover the difference.
 
