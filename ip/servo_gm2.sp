@@ -20,7 +20,7 @@ XCORE CSP CSN IOP ION YP YN YP YN SEN IB VDD VSS servo_gm2_core
 .subckt servo_gm2_core CSP CSN IOP ION YP YN GFP GFN SEN IB VDD VSS
 * ---- enable: SW = not SEN, falling slowly
 XMPW SW SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ SEN low: output legs cut at once
-XMNW SW SEN SWS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNW SW SEN SWS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch; the current limit below sets the edge
 XMNWL SWS IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one 50 nA unit: SW falls over ~0.5 us, so the legs join gently
 * ---- bias: IB (0.25 uA) into diode MNB, copies by W at equal L
 XMNB1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, 5 units of 1/4 (50 nA each): equal W for exact ratios (W bins do not scale)

@@ -36,8 +36,8 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 XN R A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L sets the falling ramp
 XP R A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ shorter L for the weaker PMOS: both edges alike
 XC R VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ ~0.65 pF: selects move 153-474 ns into the hold over the corners (bench modes, trim_lead_ns)
-XNR Y R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPR Y R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNR Y R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 bounds the crow-bar current while R ramps
+XPR Y R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS width for a mid-rail threshold
 .ends trim_tap_delay
 """
 
