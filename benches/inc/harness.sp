@@ -29,7 +29,7 @@ RCLK clks clk8k 1k
 * step, the simulator crossed the dclk edge in one 0.1 us step in one mismatch sample and solved the divider flop
 * into its old state (doc/failures.md).
 .param tck={t_rst+20u}
-VBRK brk 0 pwl(0 0 {tck} 0 {tck+100n} 1 {tck+150n} 0 {tck+200n} 1 {tck+250n} 0 {tck+300n} 1 {tck+350n} 0 {tck+400n} 1 {tck+450n} 0 {tck+500n} 1 {tck+550n} 0 {tck+600n} 1 {tck+650n} 0 {tck+700n} 1 {tck+125u} 0) r={tck}
+VBRK brk 0 pwl(0 0 {tck} 0 {tck+100n} 1 {tck+150n} 0 {tck+200n} 1 {tck+250n} 0 {tck+300n} 1 {tck+350n} 0 {tck+400n} 1 {tck+450n} 0 {tck+500n} 1 {tck+550n} 0 {tck+600n} 1 {tck+650n} 0 {tck+700n} 1 {tck+1/fclk} 0) r={tck}
 RBRK brk 0 1k
 * Reset and mode pins from the bench, through 1 kOhm, 20 ns edges.
 VRST rsts 0 pwl(0 0 {t_rst} 0 {t_rst+20n} {vdd})

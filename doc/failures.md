@@ -84,6 +84,9 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   why the sample is new. Fix: the transient harness puts breakpoints every 50 ns from 0.1 to 0.7 µs after each
   CLK8K rising edge, where dclk and the non-overlap delays fall (the earlier comb also covered the end of the SRF
   pulse and cost half the run time again). `signoff sim` of offset, 20 samples: at most 1.86 µV.
+  The same comb went into benches/modes.sp (its own sources) and inc/harness_ramp.sp (startup) afterwards, whose
+  records had shown no missed toggle: `signoff sim` at tt then read modes_step 32.7 µV, modes_spike 37.5 µV (6.8 min)
+  and startup 69.0 µs, against 32.7 µV, 38.1 µV and 68.8 µs at tt in the CI run of c171d08.
 
 ## servo_gm1 / servo_gm2
 
