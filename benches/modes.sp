@@ -20,10 +20,10 @@ REN en inn 10k
 * CLOCK AND RESET
 VCLK clks 0 pulse(0 {vdd} {tclk0} 20n 20n {0.5/fclk-20n} {1/fclk})
 RCLK clks clk8k 1k
-* Breakpoints every 50 ns from 0.1 to 0.7 us after each CLK8K rising edge, as in benches/inc/harness.sp (a
+* Breakpoints every 50 ns from 0.15 to 0.4 us after each CLK8K rising edge, as in benches/inc/harness.sp (a
 * numerical aid, drives nothing): the delayed chop edge falls there and no source marks it; a step across it can
 * solve clkgen's divider flop into its old state (doc/failures.md).
-VBRK brk 0 pwl(0 0 {tclk0} 0 {tclk0+100n} 1 {tclk0+150n} 0 {tclk0+200n} 1 {tclk0+250n} 0 {tclk0+300n} 1 {tclk0+350n} 0 {tclk0+400n} 1 {tclk0+450n} 0 {tclk0+500n} 1 {tclk0+550n} 0 {tclk0+600n} 1 {tclk0+650n} 0 {tclk0+700n} 1 {tclk0+1/fclk} 0) r={tclk0}
+VBRK brk 0 pwl(0 0 {tclk0} 0 {tclk0+150n} 1 {tclk0+200n} 0 {tclk0+250n} 1 {tclk0+300n} 0 {tclk0+350n} 1 {tclk0+400n} 0 {tclk0+1/fclk} 0) r={tclk0}
 RBRK brk 0 1k
 VRST rsts 0 pwl(0 0 {t_rst} 0 {t_rst+20n} {vdd})
 RRST rsts rst_n 1k

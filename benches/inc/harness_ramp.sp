@@ -24,10 +24,10 @@ REN ens inn 10k
 * Clock: 8 kHz, 0..vdd, 20 ns edges, through 1 kOhm (the pad driver); first rising edge 20 us after reset release.
 VCLK clks 0 pulse(0 {vdd} {t_rst+20u} 20n 20n {0.5/fclk-20n} {1/fclk})
 RCLK clks clk8k 1k
-* Breakpoints every 50 ns from 0.1 to 0.7 us after each CLK8K rising edge, as in harness.sp (a numerical aid, drives
+* Breakpoints every 50 ns from 0.15 to 0.4 us after each CLK8K rising edge, as in harness.sp (a numerical aid, drives
 * nothing): the delayed chop edge falls there and no source marks it (doc/failures.md).
 .param tck={t_rst+20u}
-VBRK brk 0 pwl(0 0 {tck} 0 {tck+100n} 1 {tck+150n} 0 {tck+200n} 1 {tck+250n} 0 {tck+300n} 1 {tck+350n} 0 {tck+400n} 1 {tck+450n} 0 {tck+500n} 1 {tck+550n} 0 {tck+600n} 1 {tck+650n} 0 {tck+700n} 1 {tck+1/fclk} 0) r={tck}
+VBRK brk 0 pwl(0 0 {tck} 0 {tck+150n} 1 {tck+200n} 0 {tck+250n} 1 {tck+300n} 0 {tck+350n} 1 {tck+400n} 0 {tck+1/fclk} 0) r={tck}
 RBRK brk 0 1k
 * Reset and mode pins from the bench, through 1 kOhm, 20 ns edges.
 VRST rsts 0 pwl(0 0 {t_rst} 0 {t_rst+20n} {vdd})

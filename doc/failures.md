@@ -87,6 +87,15 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   The same comb went into benches/modes.sp (its own sources) and inc/harness_ramp.sp (startup) afterwards, whose
   records had shown no missed toggle: `signoff sim` at tt then read modes_step 32.7 µV, modes_spike 37.5 µV (6.8 min)
   and startup 69.0 µs, against 32.7 µV, 38.1 µV and 68.8 µs at tt in the CI run of c171d08.
+- **CI took 61.5 min with that comb** (clean clone of 912a803: spec group 48.1 min, faults 12.3 min), over the
+  60-minute bound; the chopped transients had slowed by up to a third. Two cuts, with the same results:
+  - The comb now spans 0.15–0.4 µs (7 breakpoints a period instead of 14). dclk, which clocks clkgen's flip-flops,
+    rises 211–245 ns after CLK8K over the three corners (clkgen deck with dclk saved); the non-overlap edges that the
+    wider comb also covered hold no state. Offset sample 4 at tt, run by hand from that CI's deck: without a comb
+    1.20 mV at the output (the missed toggle again), with the narrow comb 12.6 µV, with the wide one −4.3 µV; run
+    time 104 s against 113 s (six runs side by side).
+  - model_trim.sp had no `.options klu`: with it one sample takes 52 s instead of 91 s and gives the same 32 gains to
+    six digits (sample 1 at tt). The RL1 fault runs this bench on 20 samples two at a time.
 
 ## servo_gm1 / servo_gm2
 
