@@ -65,25 +65,22 @@ lists every figure not met yet and every part of the specification not built yet
 
 ## Results
 
-Every figure comes from one run: `.ci/run` on a clean clone of commit c171d08 with an empty HOME, which runs the
+Every figure comes from one run: `.ci/run` on a clean clone of commit dd516cc with an empty HOME, which runs the
 Python tests, draws and extracts the core, and runs `signoff run` on signoff/gimchopina.toml and
-signoff/ina_core.toml side by side. It took 49 min and exited 1. doc/datasheet.md has the table of every row with its
+signoff/ina_core.toml side by side. It took 47 min and exited 0. doc/datasheet.md has the table of every row with its
 minimum, typical and maximum over the corners, its source and this run. In every bench that holds the core, the
 core is its extraction (capacitance only, fingers merged by tools/merge_fingers.py) and every other block its
 schematic.
 
-- gimchopina: SIGNOFF FAIL, 39 of 41 judged rows met. The offset row failed in mismatch sample 4 (120.2 µV against
-  100 µV, the other 19 samples at most 2.3 µV): the simulator crossed the edge of clkgen's delayed chop clock in
-  one 0.1 µs step and solved the divider flop into its old state, so one phase toggle was missed
-  (doc/failures.md). The transient harness now puts breakpoints just after each clock edge. `signoff sim` of
-  offset on the final tree then reads at most 1.86 µV over the same 20 samples, and channel at tt gives 10.0132 (supply 30.0 µA) in 13.2 min against 10–12 min before.
-  **The whole CI was not rerun after that change**, so every other figure here is from c171d08.
-  servo_noise (355–465 nV/√Hz against 10) is the other miss and stands in signoff/pending.
+- gimchopina: SIGNOFF OPEN, 40 of 41 judged rows met. The miss is servo_noise (355–465 nV/√Hz at 10 Hz against
+  10), which stands in signoff/pending with its three recorded attempts. offset reads at most 4.1 µV over 20
+  mismatch samples, with the transient benches' breakpoints after each clock edge (doc/failures.md: without them one
+  sample of an earlier run read 120 µV, a simulator step across clkgen's delayed chop edge).
 - ina_core: SIGNOFF PASS (DRC, LVS, extraction, core_gain 10.006–10.042, area 120,490 µm²).
-- All three planted faults of gimchopina were caught: the swapped feedback-chopper phases by servo_chop, RL1 one unit
-  short by model_trim (5.3–6.0 % of error in all 20 samples), and the reversed shift of gim_ctrl by
-  logic_bench. The layout fault of the core was caught by LVS.
-- Model and transistors agree on the 40 Hz channel gain to 0.007–0.024 % (model_agreement), and the model's trim
+- All three planted faults of gimchopina were caught: the swapped feedback-chopper phases by servo_chop (+12.5 mV
+  against −16.2…−5.4), RL1 one unit short by model_trim (5.3–6.0 % of error in all 20 samples), and the reversed
+  shift of gim_ctrl by logic_bench (34,805 failures). The layout fault of the core was caught by LVS.
+- Model and transistors agree on the 40 Hz channel gain to 0.018–0.039 % (model_agreement), and the model's trim
   search leaves every one of 20 mismatch samples within 0.195 % (model_trim).
 - gim_ctrl: 0 failures and 0 unknown outputs in Icarus, 0 routing and antenna violations, worst slack 0.944 ns at
   slow and 0.296 ns at fast with a 5 % derate.
@@ -93,10 +90,10 @@ fixed code it moves no level): five chopped-channel runs of 9.1–10.0 min each,
 all, ending at code 16 (gain 10.0131, 0.131 %; its neighbour 15 gave 9.9727). trim/sar_tt.txt holds every step.
 The .ac sweep (trim/sweep_tt.txt) finds the same code.
 
-Wall time in that CI run, 8 cores, one ngspice thread a run: the spec group took 37 min and the fault runs 12 min,
-of which the RL1 fault (a new extraction, then model_trim on 20 samples) took most. The longest benches are the
-chopped transients: channel, servo_range and model about 10–12 min a corner, modes 6–8 min a corner, cmrr_chop about
-17 min a sample, model_trim about 70 s a sample.
+Wall time in that CI run, 8 cores, one ngspice thread a run: the spec group took 38.5 min and the fault runs
+8.4 min, of which the RL1 fault (a new extraction, then model_trim on 20 samples, two at a time) took most. The
+longest benches are the chopped transients: cmrr_chop about 19–21 min a sample, channel, servo_range and model
+9–12 min a corner, modes 6–8 min a corner, offset about 1.5 min a sample, model_trim under a minute a sample.
 
 ## Layout of the project
 

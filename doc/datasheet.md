@@ -102,37 +102,37 @@ the core is its extracted layout (capacitance only) and every other block its sc
 bench holds no core. Stretch rows gate nothing.
 
 <!-- figure table: written by tools/datasheet_table.py -->
-Run: `.ci/run` on a clean clone of commit c171d08 with an empty HOME (49 min, SIGNOFF FAIL on the offset row, sample 4). Typ is the tt value (the mean of the samples for a row that takes mismatch samples).
+Run: `.ci/run` on a clean clone of commit dd516cc with an empty HOME (47 min, SIGNOFF OPEN: servo_noise, pending). Typ is the tt value (the mean of the samples for a row that takes mismatch samples).
 
 | row | limit | unit | min | typ | max | result | source | bench |
 |---|---|---|---|---|---|---|---|---|
 | noise | ≤ 40 | nV/rtHz | 31.19 | 31.84 | 33.85 | met | extracted | noise |
-| gain_error | ≤ 1 | % | 0.04106 | 0.1315 | 0.3685 | met | extracted | channel |
-| offset | ≤ 100 | uV | 0.01839 | 6.707 | 120.2 (20 values) | **missed** | extracted | offset |
+| gain_error | ≤ 1 | % | 0.08717 | 0.1315 | 0.3681 | met | extracted | channel |
+| offset | ≤ 100 | uV | 0.01407 | 0.8107 | 4.138 (20 values) | met | extracted | offset |
 | cmrr | ≥ 80 | dB | 91.06 | 98.4 | 105.6 (20 values) | met | extracted | cmrr |
-| linearity | ≤ 2 | % | 0.008782 | – | 0.008782 | met | extracted | linearity |
+| linearity | ≤ 2 | % | 0.0091 | – | 0.0091 | met | extracted | linearity |
 | channel_gain_tt | ≥ 9.8, ≤ 10.2 | V/V | 10.01 | 10.01 | 10.01 | met | extracted | channel |
-| channel_gain | ≥ 9.5, ≤ 10.5 | V/V | 10 | 10.01 | 10.04 | met | extracted | channel |
-| supply | ≤ 40 | uA | 30.02 | 30.02 | 30.02 | met | extracted | channel |
+| channel_gain | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.01 | 10.04 | met | extracted | channel |
+| supply | ≤ 40 | uA | 30.01 | 30.01 | 30.01 | met | extracted | channel |
 | noise_stretch (stretch) | ≤ 28 | nV/rtHz | 31.84 | 31.84 | 31.84 | **missed** | extracted | noise |
-| cmrr_chopped (stretch) | ≥ 100 | dB | 53.41 | 89.95 | 101.7 (5 values) | **missed** | extracted | cmrr_chop |
+| cmrr_chopped (stretch) | ≥ 100 | dB | 96.38 | 98.06 | 99.94 (5 values) | **missed** | extracted | cmrr_chop |
 | pm_core | ≥ 45 | deg | 79.55 | 80.63 | 82.26 | met | extracted | loop_core |
 | pm_cmfb | ≥ 45 | deg | 53.37 | 55.23 | 55.23 | met | extracted | loop_cmfb |
 | pm_servo | ≥ 45 | deg | 90.04 | 90.06 | 90.07 | met | extracted | loop_servo |
 | pm_buffer | ≥ 45 | deg | 61.42 | 65.35 | 67.98 | met | schematic | loop_buf |
-| startup | ≤ 500 | us | 67.2 | 68.81 | 71.88 | met | extracted | startup |
-| model_agreement | ≤ 1 | % | 0.00662 | 0.01758 | 0.02352 | met | model and extracted | model |
+| startup | ≤ 500 | us | 66.58 | 67.6 | 71.76 | met | extracted | startup |
+| model_agreement | ≤ 1 | % | 0.01757 | 0.01757 | 0.03945 | met | model and extracted | model |
 | model_trim | ≤ 1 | % | 0.0006 | 0.07905 | 0.195 (20 values) | met | extracted | model_trim |
 | logic_bench | ≤ 0 | count | 0 | 0 | 0 | met | Icarus | logic |
 | logic_reset | ≤ 0 | count | 0 | 0 | 0 | met | Icarus | logic |
 | flow_violations | ≤ 0 | count | 0 | 0 | 0 | met | OpenROAD | flow |
 | flow_slack_slow | ≥ 0 | ns | 0.9439 | 0.9439 | 0.9439 | met | OpenROAD | flow |
 | flow_slack_fast | ≥ 0 | ns | 0.2959 | 0.2959 | 0.2959 | met | OpenROAD | flow |
-| servo_range | ≥ 9.5, ≤ 10.5 | V/V | 9.988 | 10 | 10.13 | met | extracted | servo_range |
+| servo_range | ≥ 9.5, ≤ 10.5 | V/V | 9.989 | 10 | 10.13 | met | extracted | servo_range |
 | supply_offset | ≤ 40 | uA | 37.97 | 37.97 | 37.97 | met | extracted | servo_supply |
 | modes_edges | ≤ 0 | count | 0 | 0 | 0 | met | extracted | modes |
-| modes_step | ≤ 100 | uV | 29.7 | 32.73 | 35.37 | met | extracted | modes |
-| modes_spike | ≤ 100 | uV | 31.62 | 38.11 | 45.48 | met | extracted | modes |
+| modes_step | ≤ 100 | uV | 29.73 | 32.78 | 35.31 | met | extracted | modes |
+| modes_spike | ≤ 100 | uV | 31.58 | 32.96 | 45.02 | met | extracted | modes |
 | servo_hold | ≤ 100 | uV | 40.22 | 40.22 | 40.22 | met | extracted | servo_hold |
 | op_margin | ≥ 50 | mV | 51.62 | 65.75 | 66.53 | met | extracted | op_core |
 | servo_chop | ≥ -16.2, ≤ -5.4 | mV | -12.38 | -12.38 | -12.38 | met | extracted | servo_chop |
@@ -155,13 +155,11 @@ The drawn core alone (signoff/ina_core.toml, the same run): DRC clean in KLayout
 area 120,490 µm² (542.8 × 222.0 µm), and its row core_gain (the .ac gain at the middle tap on the extraction)
 10.017 / 10.042 / 10.006 at tt / slow / fast.
 
-Two rows are missed in this run. The offset row fails in one mismatch sample out of 20 (120.2 µV), where the
-simulator stepped across the delayed chop edge and clkgen's divider missed a phase toggle (doc/failures.md). With
-breakpoints after each clock edge in the transient harness, `signoff sim` of offset reads at most 1.86 µV over the
-same 20 samples. The whole CI has not been rerun with that change. The servo's in-band noise (servo_noise, about
-400 nV/√Hz at 10 Hz) is far above its own 10 nV/√Hz row and stands in signoff/pending. The flow's fast corner is
-timed with the kit's fast Liberty at 1.95 V, 30 mV below the fast corner's supply, and the 5 % derate is taken to
-cover the difference.
+One row is missed in this run: the servo's in-band noise (servo_noise, 355–465 nV/√Hz at 10 Hz) is far above its
+own 10 nV/√Hz row and stands in signoff/pending with its three recorded attempts (doc/failures.md). The two stretch
+rows, noise_stretch and cmrr_chopped, are missed too; they gate nothing. The flow's fast corner is timed with the
+kit's fast Liberty at 1.95 V, 30 mV below the fast corner's supply, and the 5 % derate is taken to cover the
+difference.
 
 ## Curves
 

@@ -96,6 +96,8 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
     time 104 s against 113 s (six runs side by side).
   - model_trim.sp had no `.options klu`: with it one sample takes 52 s instead of 91 s and gives the same 32 gains to
     six digits (sample 1 at tt). The RL1 fault runs this bench on 20 samples two at a time.
+  CI of dd516cc (clean clone, empty HOME): 47 min, spec group 38.5 min, faults 8.4 min; offset at most 4.1 µV over
+  the 20 samples (1.26 µV in sample 4), cmrr_chopped 96.4–99.9 dB over its 5.
 
 ## servo_gm1 / servo_gm2
 
