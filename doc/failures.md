@@ -88,7 +88,8 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   records had shown no missed toggle: `signoff sim` at tt then read modes_step 32.7 µV, modes_spike 37.5 µV (6.8 min)
   and startup 69.0 µs, against 32.7 µV, 38.1 µV and 68.8 µs at tt in the CI run of c171d08.
 - **CI took 61.5 min with that comb** (clean clone of 912a803: spec group 48.1 min, faults 12.3 min), over the
-  60-minute bound; the chopped transients had slowed by up to a third. Two cuts, with the same results:
+  60-minute bound; the chopped transients had slowed by up to about 40 % (cmrr_chop from about 17 to 24 min a
+  sample). Two cuts, with the same results:
   - The comb now spans 0.15–0.4 µs (7 breakpoints a period instead of 14). dclk, which clocks clkgen's flip-flops,
     rises 211–245 ns after CLK8K over the three corners (clkgen deck with dclk saved); the non-overlap edges that the
     wider comb also covered hold no state. Offset sample 4 at tt, run by hand from that CI's deck: without a comb
