@@ -67,8 +67,11 @@ MODEL_CORNERS := tt slow fast
 MODEL_RUNS := build/model
 
 # the model's block parameters at each corner (bench model_blocks, ~1.5 min a corner), then the long records in
-# model/records/ and the datasheet plots doc/gain_vs_frequency.png and doc/noise_spectrum.png
+# model/records/ and the datasheet plots doc/gain_vs_frequency.png and doc/noise_spectrum.png; refused (before any
+# run) while tracked files under ip/ model/ benches/ signoff/ layout/ tools/ trim/ differ from HEAD, since every
+# record names the commit it was made on
 model-records: pydeps extract
+	$(PY) -m model.records --check-tree
 	@for c in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim signoff/gimchopina.toml model_blocks --corner $$c --out $(MODEL_RUNS)/$$c || exit 1; \
 	done

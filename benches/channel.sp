@@ -9,10 +9,10 @@ channel: whole channel, chopping on, typical trim code, servo on with C_S preset
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"
 .options klu
-.save v(outp) v(outn) v(eps) v(ens) i(vdd) v(x1.srf)
+.save v(outp) v(outn) v(eps) v(ens) i(vdd) v(x1.srf) v(x1.p1)
 .control
 set num_threads=1
 tran 0.5u 27.01m 0 2u
-write channel.raw v(outp) v(outn) v(eps) v(ens) i(vdd) v(x1.srf)
+write channel.raw v(outp) v(outn) v(eps) v(ens) i(vdd) v(x1.srf) v(x1.p1)
 .endc
 .end

@@ -10,14 +10,14 @@ cmrr_chop: CMRR at 50 Hz with chopping on, whole channel, servo on with C_S pres
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"
 .options klu
-.save v(outp) v(outn) v(eps) v(ens)
+.save v(outp) v(outn) v(eps) v(ens) v(x1.srf) v(x1.p1)
 .control
 set num_threads=1
 tran 0.5u 22.01m 0 2u
-write cmrr_chop.raw v(outp) v(outn) v(eps) v(ens)
+write cmrr_chop.raw v(outp) v(outn) v(eps) v(ens) v(x1.srf) v(x1.p1)
 alterparam tone_cm = 0
 reset
 tran 0.5u 22.01m 0 2u
-write cmrr_chop_floor.raw v(outp) v(outn) v(eps) v(ens)
+write cmrr_chop_floor.raw v(outp) v(outn) v(eps) v(ens) v(x1.srf) v(x1.p1)
 .endc
 .end

@@ -9,10 +9,10 @@ linearity: gain change from 1 mV to 20 mV differential, whole channel chopping, 
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"
 .options klu
-.save v(outp) v(outn) v(eps) v(ens)
+.save v(outp) v(outn) v(eps) v(ens) v(x1.srf) v(x1.p1)
 .control
 set num_threads=1
 tran 0.5u 6.01m 0 2u
-write linearity.raw v(outp) v(outn) v(eps) v(ens)
+write linearity.raw v(outp) v(outn) v(eps) v(ens) v(x1.srf) v(x1.p1)
 .endc
 .end

@@ -7,10 +7,10 @@ offset: residual input offset, whole channel chopping, servo held open (SERVO_EN
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"
 .options klu
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(x1.srf) v(x1.p1)
 .control
 set num_threads=1
 tran 0.5u 3.01m 0 2u
-write offset.raw v(outp) v(outn)
+write offset.raw v(outp) v(outn) v(x1.srf) v(x1.p1)
 .endc
 .end

@@ -4,8 +4,16 @@ Run by the sign-off tool after a deck (post = "python3 benches/post.py BENCH"); 
 prints "name = value" lines in the rows' units. Every figure comes from model/measure.py; a record that cannot give
 a figure (missing, truncated, too short) prints nothing and exits 1, so the row fails rather than passing.
 
+Every figure of a chopped transient (channel, offset, linearity, cmrr_chop, servo_chop, modes, startup) first counts
+the clock over its read window (model.measure.clock_check, design review R31): one SRF rise and one P1 toggle at
+every 125 us beat of CLK8K (P1 parked while CHOP_EN is low, in modes), none off the beats. A missing or doubled
+pulse or toggle refuses the record, so that a simulator step across clkgen's delayed edge cannot read as a figure
+(the 120 uV offset sample of doc/failures.md). clock_beats is the number of whole beats checked.
+
   channel     gain (signed, 40 Hz DFT of OUTP-OUTN over EPS-ENS, one whole period from 2 ms), gain_err_pct,
-              idd_ua (VDD current over the same period), hold_pct (share of time SRF is high)
+              idd_ua (VDD current over the same period), hold_pct (share of time SRF is high), gain_detrended
+              (the same gain with each record's linear drift removed first, fitted on the chopping-period mean:
+              the tester's figure, which trim/sar.py reads from bench trim_step)
   offset      vos_uv: |mean(OUTP-OUTN)| over 8 whole chopping periods from 1 ms, divided by the gain of 10
   linearity   gain at +-1 mV and +-20 mV DC levels (each averaged over 4 whole chopping periods at the end of its
               window), gain_change_pct = 100 |G20/G1 - 1|
@@ -20,8 +28,8 @@ a figure (missing, truncated, too short) prints nothing and exits 1, so the row 
   modes       edge_outside_hold, step_err_uv, spike_uv: see modes()
   startup     t_us: last time the outputs are outside their settling band (differential 1 mV, common mode 10 mV around
               the mean of the last 100 us), sampled while the SRF switches track; refused unless the outputs end
-              within 5 mV of zero differential at a valid common mode and the clock runs (SRF pulses and P1 edges
-              in the last 500 us)
+              within 5 mV of zero differential at a valid common mode and the clock runs (every beat from 40 us, before
+              the first CLK8K edge at 50 us, to the end)
 """
 import math
 import os
@@ -30,11 +38,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.measure import MeasureError, period_mean, read_raw, tone, tone_gain  # noqa: E402
+from model.measure import MeasureError, clock_check, edges as _edges, period_mean, read_raw, tone, \
+    tone_gain, tone_gain_detrended  # noqa: E402
 
 GAIN = 10.0
 FCHOP = 4000.0
 SETTLED_DIFF = 5e-3   # startup: |OUTP - OUTN| at the end, V
+STARTUP_CLOCK_FROM = 40e-6   # startup.sp: VDD up at 20 us, RST_N at 30 us, first CLK8K edge at 50 us
 
 
 def _rec(bench, name=None):
@@ -48,17 +58,23 @@ def _diff(d, a, b):
 def channel(d):
     t = d["time"].real
     t0, f = 2e-3, 40.0
-    g = tone_gain(t, _diff(d, "v(eps)", "v(ens)"), _diff(d, "v(outp)", "v(outn)"), f, t0, 1).real
+    beats = clock_check(d, t0, t0 + 1 / f, "channel")
+    vi, vo = _diff(d, "v(eps)", "v(ens)"), _diff(d, "v(outp)", "v(outn)")
+    g = tone_gain(t, vi, vo, f, t0, 1).real
+    # the tester's gain (trim/sar.py): the same DFT after removing the output's linear drift over the period
+    g_dt = tone_gain_detrended(t, vi, vo, f, t0, 1, ripple_period=1 / FCHOP).real
     idd = -period_mean(t, d["i(vdd)"].real, t0, 1 / f, 1)
     srf = d["v(x1.srf)"].real
     hold = period_mean(t, (srf > 0.5 * srf.max()).astype(float), t0, 1 / f, 1)
-    return {"gain": g, "gain_err_pct": 100 * abs(g / GAIN - 1), "idd_ua": 1e6 * idd, "hold_pct": 100 * hold}
+    return {"gain": g, "gain_err_pct": 100 * abs(g / GAIN - 1), "idd_ua": 1e6 * idd, "hold_pct": 100 * hold,
+            "gain_detrended": g_dt, "clock_beats": beats}
 
 
 def offset(d):
     t = d["time"].real
+    beats = clock_check(d, 1e-3, 1e-3 + 8 / FCHOP, "offset")
     v = period_mean(t, _diff(d, "v(outp)", "v(outn)"), 1e-3, 1 / FCHOP, 8)
-    return {"vos_uv": 1e6 * abs(v) / GAIN, "vout_mv": 1e3 * v}
+    return {"vos_uv": 1e6 * abs(v) / GAIN, "vout_mv": 1e3 * v, "clock_beats": beats}
 
 
 def linearity(d):
@@ -67,13 +83,14 @@ def linearity(d):
     vi = _diff(d, "v(eps)", "v(ens)")
     # windows end at 1.5, 3.0, 4.5, 6.0 ms; each is read over its last 4 chopping periods
     ends = [1.5e-3, 3.0e-3, 4.5e-3, 6.0e-3]
+    beats = clock_check(d, ends[0] - 4 / FCHOP, ends[-1], "linearity")
     o = [period_mean(t, vo, e - 4 / FCHOP, 1 / FCHOP, 4) for e in ends]
     i = [period_mean(t, vi, e - 4 / FCHOP, 1 / FCHOP, 4) for e in ends]
     if abs(i[0] - i[1]) < 1e-4 or abs(i[2] - i[3]) < 1e-3:
         raise MeasureError("linearity: the input staircase is not +-1 mV then +-20 mV")
     g1 = (o[0] - o[1]) / (i[0] - i[1])
     g20 = (o[2] - o[3]) / (i[2] - i[3])
-    return {"gain_1mv": g1, "gain_20mv": g20, "gain_change_pct": 100 * abs(g20 / g1 - 1)}
+    return {"gain_1mv": g1, "gain_20mv": g20, "gain_change_pct": 100 * abs(g20 / g1 - 1), "clock_beats": beats}
 
 
 def cmrr_chop(d, d_floor):
@@ -81,6 +98,8 @@ def cmrr_chop(d, d_floor):
     from 2 ms. Both carry the same slow drift of the output while the servo settles the sample's offset (C_S starts
     at 0), which alone fills the 50 Hz bin; the tone's own part is the difference of the two bins (the DFT is
     linear), and floor_db is the bin of the toneless record."""
+    beats = clock_check(d, 2e-3, 2e-3 + 1 / 50.0, "cmrr_chop") + \
+        clock_check(d_floor, 2e-3, 2e-3 + 1 / 50.0, "cmrr_chop floor record")
     t = d["time"].real
     vcm = 0.5 * (d["v(eps)"] + d["v(ens)"]).real
     a_in = abs(tone(t, vcm, 50.0, 2e-3, 1))
@@ -94,15 +113,17 @@ def cmrr_chop(d, d_floor):
     a_tone = max(abs(b_on - b_off), 1e-12)
     return {"cmrr_db": 20 * math.log10(GAIN * a_in / a_tone), "vout_50hz_uv": 1e6 * a_tone,
             "floor_db": 20 * math.log10(GAIN * a_in / max(abs(b_off), 1e-12)), "floor_50hz_uv": 1e6 * abs(b_off),
-            "cmrr_single_db": 20 * math.log10(GAIN * a_in / max(abs(b_on), 1e-12))}
+            "cmrr_single_db": 20 * math.log10(GAIN * a_in / max(abs(b_on), 1e-12)), "clock_beats": beats}
 
 
 def servo_chop(d0, d1):
     m = []
-    for d in (d0, d1):
+    beats = 0
+    for name, d in (("C_S at 0", d0), ("C_S at +10 mV", d1)):
         t = d["time"].real
+        beats += clock_check(d, 1e-3, 1e-3 + 4 / FCHOP, f"servo_chop ({name})")
         m.append(period_mean(t, _diff(d, "v(outp)", "v(outn)"), 1e-3, 1 / FCHOP, 4))
-    return {"dv_mv": 1e3 * (m[1] - m[0]), "vout0_mv": 1e3 * m[0]}
+    return {"dv_mv": 1e3 * (m[1] - m[0]), "vout0_mv": 1e3 * m[0], "clock_beats": beats}
 
 
 def startup(d):
@@ -110,7 +131,6 @@ def startup(d):
     vd = _diff(d, "v(outp)", "v(outn)")
     vc = 0.5 * (d["v(outp)"] + d["v(outn)"]).real
     srf = d["v(x1.srf)"].real
-    p1 = d["v(x1.p1)"].real
     vdd = d["v(vdd)"].real
     tend = t[-1]
     if tend < 600e-6:
@@ -124,31 +144,12 @@ def startup(d):
     fd_mean = period_mean(t, vd, tend - 2 / FCHOP, 1 / FCHOP, 2)
     if abs(fd_mean) > SETTLED_DIFF:
         raise MeasureError(f"startup: outputs end at {1e3 * fd_mean:.1f} mV differential, not the nulled output")
-    # the clock must be running at the end: two SRF pulses a chopping period, P1 toggling
-    th = 0.5 * vdd.max()
-    window = tend - 500e-6
-    n_srf = sum(1 for x in _edges(t, srf, th, True) if x >= window)
-    n_p1 = sum(1 for x in _edges(t, p1, th, True) if x >= window) + \
-        sum(1 for x in _edges(t, p1, th, False) if x >= window)
-    if n_srf < 3 or n_p1 < 3:
-        raise MeasureError(f"startup: clock not running at the end ({n_srf} SRF pulses, {n_p1} P1 edges in 500 us)")
+    # the clock must run from its first edge to the end: one SRF pulse and one P1 toggle at every beat
+    beats = clock_check(d, STARTUP_CLOCK_FROM, tend, "startup")
     track = (srf < 0.5 * vdd) & (vdd > 0.9 * vdd.max())
     bad = track & ((np.abs(vd - fd) > 1e-3) | (np.abs(vc - fc) > 10e-3))
     t_last = t[bad].max() if bad.any() else t[0]
-    return {"t_us": 1e6 * t_last, "vout_cm_v": fc, "vout_diff_mv": 1e3 * fd_mean}
-
-
-def _edges(t, v, th, rising):
-    """Times where v crosses th (linear interpolation), rising or falling."""
-    a = v > th
-    idx = np.nonzero(a[1:] != a[:-1])[0]
-    out = []
-    for i in idx:
-        if bool(a[i + 1]) != rising:
-            continue
-        f = (th - v[i]) / (v[i + 1] - v[i])
-        out.append(t[i] + f * (t[i + 1] - t[i]))
-    return np.array(out)
+    return {"t_us": 1e6 * t_last, "vout_cm_v": fc, "vout_diff_mv": 1e3 * fd_mean, "clock_beats": beats}
 
 
 def clkgen(d):
@@ -280,6 +281,7 @@ def modes(d):
     if len(ck) < 8:
         raise MeasureError("modes: fewer than 8 clock edges")
     tchop = 2 * float(np.median(np.diff(ck)))
+    beats = clock_check(d, max(t[0], ck[0] - 10e-6), t[-1], "modes", chop=d["v(chop_en)"].real)
     srf = d["v(x1.srf)"].real
     rises, falls = _edges(t, srf, th, True), _edges(t, srf, th, False)
     holds = []
@@ -331,7 +333,7 @@ def modes(d):
 
     # OUTPUT STEPS AND SPIKES
     vo = _diff(d, "v(outp)", "v(outn)")
-    f = {"edge_outside_hold": outside}
+    f = {"edge_outside_hold": outside, "clock_beats": beats}
     errors, spikes, quiet = [], [], []
     level_chopped = None
     for n, (tc, old, new) in enumerate(changes, 1):
@@ -381,6 +383,86 @@ def _spike(t, vo, srf, th, edge, tchop):
     return float(np.max(np.abs(np.interp(grid, t, vo) - np.interp(later, t, vo))[track]))
 
 
+# SERVO HOLD OVER 1 S AND RE-ENABLE
+# the keeper takes the pins from the bench's preset level to its own within a few ms, so the 1 s is read from 10 ms
+HOLD_CM_FROM, HOLD_CM_TO = 10e-3, 1.01
+REENABLE_RELEASE = {"long": 1.0, "short": 1e-3}   # RST_N release of the two runs of each preset
+REENABLE_FROM = 0.1e-3      # held from here (the preset ends at 10 us) to the release
+REENABLE_SEN_BY = 50e-6     # SEN must rise within this of the release (first clock edge 20 us after it)
+REENABLE_SKIP = 2           # chopping periods after SEN rises that are not read
+REENABLE_PERIODS = 4
+
+
+def _held_until(d, label, t_from, t_to):
+    """Refuse a record in which P1 is not held high and SEN low from t_from to t_to."""
+    t = d["time"].real
+    if t[-1] < t_to * (1 - 1e-9):
+        raise MeasureError(f"{label}: record ends at {t[-1]:.4g} s, before {t_to:g} s")
+    p1 = d["v(x1.p1)"].real
+    sen = d["v(x1.sen)"].real
+    level = 0.5 * p1.max()
+    w = (t >= t_from) & (t <= t_to)
+    if not w.any() or p1[w].min() < level or sen[w].max() > level:
+        raise MeasureError(f"{label}: P1 not held high or SEN not held low from {t_from:g} to {t_to:g} s")
+    return level
+
+
+def servo_hold_cm(records):
+    """Common-mode drift of CSP/CSN from HOLD_CM_FROM to HOLD_CM_TO with SEN low and P1 held, for each C_S preset.
+    cm_drift_mv is the largest magnitude; pin_min_v the lowest either pin reaches in any record."""
+    f = {}
+    drifts = []
+    lows = []
+    for name, preset in HOLD_PRESETS.items():
+        d = records[name]
+        _held_until(d, f"servo_hold_cm {name}", HOLD_CM_FROM, HOLD_CM_TO)
+        t = d["time"].real
+        vp, vn = d["v(csp)"].real, d["v(csn)"].real
+        start, end = np.interp([HOLD_CM_FROM, HOLD_CM_TO], t, vp - vn)
+        if abs(start - preset) > 10e-3:
+            raise MeasureError(f"servo_hold_cm {name}: Vc starts at {start:.4f} V, not at its preset {preset:+.1f} V")
+        cm0, cm1 = np.interp([HOLD_CM_FROM, HOLD_CM_TO], t, 0.5 * (vp + vn))
+        drifts.append(cm1 - cm0)
+        w = (t >= HOLD_CM_FROM) & (t <= HOLD_CM_TO)
+        lows.append(min(vp[w].min(), vn[w].min()))
+        f[f"cm_drift_{name}_mv"] = 1e3 * (cm1 - cm0)
+        f[f"dvc_{name}_uv"] = 1e6 * (end - start)
+    f["cm_drift_mv"] = 1e3 * max(abs(x) for x in drifts)
+    f["pin_min_v"] = min(lows)
+    return f
+
+
+def _reenable_output(d, label, release):
+    """Mean OUTP - OUTN over REENABLE_PERIODS chopping periods, REENABLE_SKIP periods after SEN rises."""
+    level = _held_until(d, label, REENABLE_FROM, release - 1e-6)
+    t = d["time"].real
+    sen = d["v(x1.sen)"].real
+    up = np.nonzero((t > release) & (sen > level))[0]
+    if up.size == 0 or t[up[0]] > release + REENABLE_SEN_BY:
+        raise MeasureError(f"{label}: SEN does not rise within {1e6 * REENABLE_SEN_BY:.0f} us of the release")
+    t0 = t[up[0]] + REENABLE_SKIP / FCHOP
+    t1 = t0 + REENABLE_PERIODS / FCHOP
+    w = (t >= t0) & (t <= t1)
+    if t[-1] >= t1 * (1 - 1e-9) and sen[w].min() < level:
+        raise MeasureError(f"{label}: SEN falls again inside the read window")
+    return period_mean(t, _diff(d, "v(outp)", "v(outn)"), t0, 1 / FCHOP, REENABLE_PERIODS)
+
+
+def servo_reenable(records):
+    """Differential output step when SEN returns after a 1 s hold: for each C_S preset, the output read after the
+    release at 1 s less the same after the release at 1 ms. step_mv is the largest magnitude."""
+    f = {}
+    steps = []
+    for name in HOLD_PRESETS:
+        out = {run: _reenable_output(records[(name, run)], f"servo_reenable {name} {run}", release)
+               for run, release in REENABLE_RELEASE.items()}
+        steps.append(out["long"] - out["short"])
+        f[f"step_{name}_mv"] = 1e3 * steps[-1]
+        f[f"out_{name}_mv"] = 1e3 * out["short"]
+    f["step_mv"] = 1e3 * max(abs(x) for x in steps)
+    return f
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: post.py BENCH", file=sys.stderr)
@@ -393,11 +475,19 @@ def main(argv):
             f = cmrr_chop(_rec(bench), _rec(bench, "cmrr_chop_floor.raw"))
         elif bench == "servo_hold":
             f = servo_hold({name: _rec(bench, f"servo_hold_{name}.raw") for name in HOLD_PRESETS})
+        elif bench == "servo_hold_cm":
+            f = servo_hold_cm({name: _rec(bench, f"servo_hold_cm_{name}.raw") for name in HOLD_PRESETS})
+        elif bench == "servo_reenable":
+            f = servo_reenable({(name, run): _rec(bench, f"servo_reenable_{name}_{run}.raw")
+                                for name in HOLD_PRESETS for run in REENABLE_RELEASE})
         else:
             f = {"channel": channel, "offset": offset, "linearity": linearity, "startup": startup,
                  "clkgen": clkgen, "modes": modes}[bench](_rec(bench))
-    except (MeasureError, KeyError) as e:
+    except MeasureError as e:
         print(f"post {bench}: {e}", file=sys.stderr)
+        return 1
+    except KeyError as e:
+        print(f"post {bench}: the record has no vector {e} (see the deck's .save and write lines)", file=sys.stderr)
         return 1
     for k, v in f.items():
         print(f"{k} = {v:.6g}")

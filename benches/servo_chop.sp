@@ -9,14 +9,14 @@ servo_chop: the servo's current reaches the core through the feedback chopper wi
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"
 .options klu
-.save v(outp) v(outn) v(csp) v(csn)
+.save v(outp) v(outn) v(csp) v(csn) v(x1.srf) v(x1.p1)
 .control
 set num_threads=1
 tran 0.5u 2.01m 0 2u
-write servo_chop0.raw v(outp) v(outn) v(csp) v(csn)
+write servo_chop0.raw v(outp) v(outn) v(csp) v(csn) v(x1.srf) v(x1.p1)
 alterparam cs_pre=10m
 reset
 tran 0.5u 2.01m 0 2u
-write servo_chop1.raw v(outp) v(outn) v(csp) v(csn)
+write servo_chop1.raw v(outp) v(outn) v(csp) v(csn) v(x1.srf) v(x1.p1)
 .endc
 .end

@@ -13,10 +13,10 @@ servo_range: the chopped channel with 50 mV of electrode offset, C_S preset to i
 .include "../ip/gimchopina.sp"
 .include "inc/harness.sp"
 .options klu
-.save v(outp) v(outn) v(eps) v(ens) i(vdd) v(x1.srf)
+.save v(outp) v(outn) v(eps) v(ens) i(vdd) v(x1.srf) v(x1.p1)
 .control
 set num_threads=1
 tran 0.5u 27.01m 0 2u
-write channel.raw v(outp) v(outn) v(eps) v(ens) i(vdd) v(x1.srf)
+write channel.raw v(outp) v(outn) v(eps) v(ens) i(vdd) v(x1.srf) v(x1.p1)
 .endc
 .end

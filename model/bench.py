@@ -12,6 +12,21 @@ OFFSET = 50e-3              # electrode offset of the acquisition, V
 ACQUIRE_BAND = 1e-3         # output band of a settled acquisition, V
 ACQUIRE_RUN = 20.0          # s
 PARAMS_FILE = "model_params.json"
+ECG_BAND = (0.5, 150.0)     # Hz: noise_band, its row
+EEG_BAND = (0.5, 100.0)     # Hz
+NOISE_OFFSETS = {"": 0.0, "_p50": 50e-3, "_m50": -50e-3}
+
+
+def noise_figures(p):
+    """In-band noise, uV rms referred to the input through the 40 Hz gain (channel.noise_band): all sources over
+    the ECG and EEG bands, and servo_gm1 and servo_gm2 alone over the ECG band, at 0 and +-50 mV of offset."""
+    out = {}
+    for suffix, offset in NOISE_OFFSETS.items():
+        out[f"noise_band{suffix}"] = 1e6 * channel.noise_band(p, *ECG_BAND, offset=offset)
+        out[f"noise_band_eeg{suffix}"] = 1e6 * channel.noise_band(p, *EEG_BAND, offset=offset)
+        out[f"noise_band_gm1{suffix}"] = 1e6 * channel.noise_band(p, *ECG_BAND, parts=("gm1",), offset=offset)
+        out[f"noise_band_gm2{suffix}"] = 1e6 * channel.noise_band(p, *ECG_BAND, parts=("gm2",), offset=offset)
+    return out
 
 
 def model_figures(p):
@@ -44,6 +59,7 @@ def model_figures(p):
         "noise_nv": 1e9 * float(noise["core"][0]),
         "fold_factor": channel.fold_factor(p.hold_share, channel.noise_bandwidth(p), p.f_clock),
         "noise_10hz_nv": 1e9 * float(noise["total"][0]),
+        **noise_figures(p),
     }
 
 
@@ -68,7 +84,8 @@ def main(argv=None):
         records.update(blocks.run(folder, "core", header, netlist))
         levels = blocks.levels(records["model_core_op"])
         records.update(blocks.run(folder, "servo", header, netlist,
-                                  {"vo_cm": levels["output_level"], "vs_lvl": levels["s_level"]}))
+                                  {"vo_cm": levels["output_level"], "vs_lvl": levels["s_level"],
+                                   "i2_50": blocks.offset_current(records)}))
         with open(netlist, errors="replace") as stream:
             source = netlist_source(stream.read())
         if args.blocks_only:

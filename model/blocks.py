@@ -5,7 +5,7 @@ import subprocess
 
 import numpy as np
 
-from model.measure import MeasureError, read_raw, tone_gain
+from model.measure import MeasureError, clock_check, read_raw, tone_gain
 from model.params import CODES, TONE_HZ, Params, bench_parts, trim_code
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -13,6 +13,8 @@ DECKS = os.path.join(ROOT, "benches", "model")
 INJECTED = 1.0              # IINP/IINN in benches/model/core.sp, A
 FLOOR_BAND = (3e3, 5e3)     # the noise row's band, Hz
 SETTLE = 2e-3               # the channel record's settling before its 40 Hz period, s
+ELECTRODE_OFFSET = 50e-3    # the servo deck's second operating point: the Vc that cancels +-50 mV, V
+SOLVE_TOLERANCE = 1e-3      # the deck's DC solve must reach its target current to this share
 
 FAILED = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such (vector|plot)|"
                     r"could not find a valid|not available or has zero length|unable to open|undefined parameter",
@@ -22,7 +24,8 @@ RECORDS = {
     "core": ["model_core_floor", "model_core_wide", "model_core_op", "model_core_ac40", "model_core_sweep",
              "model_core_rt", "model_core_ramp"],
     "servo": ["model_servo_gm1_noise", "model_servo_gm2_noise", "model_servo_op", "model_servo_ac",
-              "model_servo_gm1_dc", "model_servo_gm2_dc"],
+              "model_servo_gm1_dc", "model_servo_gm2_dc", "model_servo_op_p50", "model_servo_gm2_noise_p50",
+              "model_servo_op_m50", "model_servo_gm2_noise_m50"],
     "channel": ["model_channel"],
 }
 
@@ -183,7 +186,46 @@ def integrated(freq, psd):
 
 # FIGURES OF THE SERVO DECK
 
-def servo_figures(records):
+def offset_current(records, offset=ELECTRODE_OFFSET):
+    """Servo current per side that cancels an electrode offset, G0 |offset| / R_T, from the core deck's records:
+    the model's v_out = F(v_in - R_T I2 / G0) with G0 the outputs over the gates at 40 Hz."""
+    ac = _get(records, "model_core_ac40")
+    gates = _point(_diff(ac, "v(gp)", "v(gn)"), "the gates")
+    if abs(gates) == 0:
+        raise MeasureError("no signal at the gates")
+    g0 = abs(_point(_diff(ac, "v(outp)", "v(outn)"), "the outputs") / gates)
+    r_t = -_point(_diff(_get(records, "model_core_rt"), "v(outp)", "v(outn)"), "the injected record").real / INJECTED
+    if not r_t > 0:
+        raise MeasureError(f"R_T = {r_t:.4g} Ohm is not positive")
+    return g0 * abs(offset) / r_t
+
+
+def _offset_point(records, sign, target):
+    """Vc, small-signal Gm2 and current noise per side at the deck's solved +50 mV (sign 1) or -50 mV point."""
+    name = "p50" if sign > 0 else "m50"
+    op = _get(records, f"model_servo_op_{name}")
+    vc = _point(_diff(op, "v(cs2p)", "v(cs2n)"), f"Vc at {name}").real
+    current = 0.5 * _point(_diff(op, "i(vsp)", "i(vsn)"), f"Gm2's current at {name}").real
+    if target is not None and abs(current - sign * target) > SOLVE_TOLERANCE * target:
+        raise MeasureError(f"the servo deck's DC solve left {1e6 * current:.4f} uA per side at {name}, "
+                           f"not {1e6 * sign * target:.4f} uA")
+    noise = _get(records, f"model_servo_gm2_noise_{name}")
+    freq = _get(noise, "frequency").real
+    out = _get(noise, "onoise_spectrum").real
+    inp = _get(noise, "inoise_spectrum").real
+    if np.any(inp <= 0):
+        raise MeasureError(f"{name}: Gm2 gives no gain at its solved point")
+    flat = (freq >= 1.0) & (freq <= 100.0)
+    if np.count_nonzero(flat) < 3:
+        raise MeasureError("the +-50 mV noise records hold fewer than 3 points in 1..100 Hz")
+    # v(hp,hn) over the driving source is 2 Gm2 (both sides' currents through 1 Ohm)
+    return {f"vc_{name}": vc, f"gm2_{name}": float(0.5 * np.mean(out[flat] / inp[flat])),
+            f"gm2_noise_f_{name}": freq.tolist(), f"gm2_noise_i_{name}": (0.5 * out).tolist()}
+
+
+def servo_figures(records, target=None):
+    """Gm1 and Gm2 with their DC curves and noise at Vc = 0, and Gm2 at the Vc that cancels +-50 mV of electrode
+    offset (the deck's DC solve; target, the current per side it must reach, checks it)."""
     ac = _get(records, "model_servo_ac")
     gm1 = _point(_get(ac, "i(vcs1)"), "i(vcs1)") / _point(_diff(ac, "v(g1p)", "v(g1n)"), "Gm1's input")
     gm2 = 0.5 * _point(_diff(ac, "i(vsp)", "i(vsn)"), "Gm2's output") / _point(_diff(ac, "v(cs2p)", "v(cs2n)"),
@@ -202,6 +244,7 @@ def servo_figures(records):
         "gm2_dc_v": v2.tolist(), "gm2_dc_i": (0.5 * _diff(two, "i(vsp)", "i(vsn)")).real.tolist(),
         "gm1_noise_f": _get(n1, "frequency").real.tolist(), "gm1_noise_v": _get(n1, "inoise_spectrum").real.tolist(),
         "gm2_noise_f": _get(n2, "frequency").real.tolist(), "gm2_noise_i": (0.5 * _get(n2, "onoise_spectrum").real).tolist(),
+        **_offset_point(records, 1, target), **_offset_point(records, -1, target),
     }
 
 
@@ -266,8 +309,12 @@ def clock_figures(record):
 # THE TRANSISTOR CHANNEL
 
 def transistor_gain(record, settle=SETTLE):
-    """Signed 40 Hz gain of the chopped channel, OUTP-OUTN over EPS-ENS, over one period after settle."""
+    """Signed 40 Hz gain of the chopped channel, OUTP-OUTN over EPS-ENS, over one period after settle; refused
+    when an SRF pulse or a P1 toggle is missing or doubled over that period (model.measure.clock_check)."""
     t = _get(record, "time").real
+    for name in ("v(x1.srf)", "v(x1.p1)"):
+        _get(record, name)          # a record without the clock nodes is refused as any other incomplete record
+    clock_check(record, settle, settle + 1 / TONE_HZ, "model channel")
     g = tone_gain(t, _diff(record, "v(eps)", "v(ens)").real, _diff(record, "v(outp)", "v(outn)").real, TONE_HZ,
                   settle, 1)
     return float(g.real)
@@ -279,7 +326,7 @@ def params_from_records(corner, records, code, harness_text, source=""):
     values = {"corner": corner, "trim_code": code, "source": source}
     values.update(clock_figures(_get(records, "model_clkgen")))
     values.update(core_figures(records, code, values["f_clock"] / 2))
-    values.update(servo_figures(records))
+    values.update(servo_figures(records, offset_current(records)))
     values.update(bench_parts(harness_text))
     params = Params(**values)
     params.check()

@@ -259,6 +259,69 @@ def noise_parts(p, f):
     return {"core": core, "gm2": gm2, "gm1": gm1, "total": total}
 
 
+# Electrode offsets at which the parameters carry servo_gm2's operating point (benches/model/servo.sp's DC solve).
+OFFSET_POINTS = {0.05: "p50", -0.05: "m50"}
+
+
+def servo_point(p, offset=0.0):
+    """servo_gm2's small-signal transconductance and current noise per side (frequencies, A/rtHz) at the Vc that
+    cancels an electrode offset: Vc = 0 for none, the servo deck's solved point for +-50 mV."""
+    if offset == 0:
+        return p.gm2, p.gm2_noise_f, p.gm2_noise_i
+    key = OFFSET_POINTS.get(round(offset, 6))
+    if key is None or getattr(p, f"gm2_{key}") is None or not getattr(p, f"gm2_noise_i_{key}"):
+        raise ParamsError(f"the parameters carry no servo_gm2 operating point at {1e3 * offset:+.0f} mV")
+    return getattr(p, f"gm2_{key}"), getattr(p, f"gm2_noise_f_{key}"), getattr(p, f"gm2_noise_i_{key}")
+
+
+def noise_out(p, f, offset=0.0):
+    """Noise densities (V/rtHz) at OUTP-OUTN at f, each source shaped as it reaches the output through the servo
+    loop T (servo_loop, with servo_gm2's small-signal Gm at the offset's Vc):
+      core  the core's folded floor (input-referred) through the channel's high-pass, G0 |1 / (1 + T)|
+      gm2   servo_gm2's current noise per side through R_T |1 / (1 + T)|
+      gm1   servo_gm1's input noise through |T / (1 + T)|
+    so that below the corner the loop holds back what Gm2 injects and passes what Gm1 adds at its input."""
+    f = np.asarray(f, dtype=float)
+    g0 = abs(p.core_gain * p.buffer_gain)
+    gm2, gm2_f, gm2_i = servo_point(p, offset)
+    loop = servo_loop(f, p.gm1, gm2, p.transimpedance, p.c_s, p.r_leak)
+    highpass = np.abs(1 / (1 + loop))
+    fold = fold_factor(p.hold_share, noise_bandwidth(p), p.f_clock)
+    core = math.sqrt(p.floor_psd) * fold * g0 * highpass
+    two = abs(p.transimpedance) * _loglog(f, gm2_f, gm2_i) * highpass
+    one = _loglog(f, p.gm1_noise_f, p.gm1_noise_v) * np.abs(loop / (1 + loop))
+    return {"core": core, "gm2": two, "gm1": one, "total": np.sqrt(core ** 2 + two ** 2 + one ** 2)}
+
+
+def gain_40(p, offset=0.0):
+    """|G| at 40 Hz with servo_gm2 at the offset's Vc: channel_gain, its servo high-pass taken at that Gm2."""
+    gm2 = servo_point(p, offset)[0]
+    at_zero = servo_loop(TONE_HZ, p.gm1, p.gm2, p.transimpedance, p.c_s, p.r_leak)
+    there = servo_loop(TONE_HZ, p.gm1, gm2, p.transimpedance, p.c_s, p.r_leak)
+    return float(abs(channel_gain(p)) * abs((1 + at_zero) / (1 + there)))
+
+
+def noise_band(p, f_low, f_high, parts=("core", "gm2", "gm1"), offset=0.0, points=2000):
+    """Noise over a band referred to the input through the 40 Hz gain, V rms: the output densities of noise_out
+    (the chosen sources only) integrated from f_low to f_high, over |G(40 Hz)|. Refused for a band outside the
+    frequencies at which the servo's noise was simulated."""
+    unknown = set(parts) - {"core", "gm2", "gm1"}
+    if unknown or not parts:
+        raise ParamsError(f"noise_band takes parts among core, gm2, gm1, not {sorted(unknown) or 'none'}")
+    if not 0 < f_low < f_high:
+        raise ParamsError(f"noise band {f_low:g}..{f_high:g} Hz is empty")
+    gm2_f = servo_point(p, offset)[1]
+    low = max(p.gm1_noise_f[0], gm2_f[0])
+    high = min(p.gm1_noise_f[-1], gm2_f[-1])
+    if f_low < low * 0.999 or f_high > high * 1.001:
+        raise ParamsError(f"noise band {f_low:g}..{f_high:g} Hz reaches outside the simulated {low:.3g}..{high:.3g} Hz")
+    f = np.logspace(math.log10(f_low), math.log10(f_high), points)
+    out = noise_out(p, f, offset)
+    psd = sum(out[name] ** 2 for name in parts)
+    # integrated in log f (f S(f) d ln f), exact for power laws to the grid's resolution
+    return math.sqrt(float(np.trapezoid(psd * f, np.log(f)))) / gain_40(p, offset)
+
+
 def _loglog(f, freq, value):
     freq = np.asarray(freq, dtype=float)
     value = np.asarray(value, dtype=float)

@@ -7,7 +7,12 @@ than returning a number that would pass a limit by accident:
   tone(t, v, f, t0, n)      -> complex amplitude of the f component of v over n whole periods from t0
                                (DFT on a uniform resample; amplitude of a sine of peak A is A)
   tone_gain(...)            -> complex output/input ratio at f; its real part carries the sign
+  tone_detrended(...), tone_gain_detrended(...) -> the same after removing a linear drift fitted over the window
+                               jointly with the tone (the tester's gain, trim/sar.py)
   period_mean(t, v, t0, T, n) -> time average of v over n whole periods T from t0 (trapezoid on the samples)
+  edges(t, v, th, rising)   -> times where v crosses th, rising or falling (linear interpolation)
+  clock_check(d, t0, t1, what) -> refuses a chopped record whose SRF pulses or P1 toggles are missing or doubled
+                               over [t0, t1]; returns the number of clock beats checked
 """
 import math
 import os
@@ -168,6 +173,47 @@ def tone_gain(t, vin, vout, f, t0, nper):
     return tone(t, vout, f, t0, nper) / a_in
 
 
+def tone_detrended(t, v, f, t0, nper, ripple_period=None, pts_per_period=2000):
+    """As tone(), after removing the linear drift of v over the window.
+
+    A drift of slope k over a window of whole periods adds 2jk/w to the f bin (|k T / pi| for a window T of one
+    period), which a gain read from that bin takes as signal. The slope is fitted jointly with the f component
+    (least squares on 1, t, cos wt, sin wt over the uniform resample), because over whole periods a line alone is
+    not orthogonal to the tone: a line fitted by itself would take part of the tone with it. A ripple that is not
+    in the basis (the chopping square of a chopped output) is not orthogonal to the line either: with ripple_period
+    set, the fit runs on the trailing mean of v over that period, which removes the ripple and every harmonic of it,
+    keeps the slope of a line, and turns the tone into another tone of the same frequency. The record must then
+    start ripple_period before t0. What is left of a slow drift is its curvature."""
+    if f <= 0 or nper < 1 or int(nper) != nper:
+        raise MeasureError("tone needs f > 0 and a whole number of periods")
+    t1 = t0 + nper / f
+    n = int(pts_per_period * nper)
+    tu, vu = _uniform(t, v, t0, t1, n)
+    if ripple_period:
+        ts = np.asarray(t, dtype=float)
+        vs = np.asarray(v, dtype=float)
+        if ts[0] > t0 - ripple_period + 1e-15:
+            raise MeasureError(f"record starts at {ts[0]:.6g} s, after {t0 - ripple_period:.6g} s (the ripple mean)")
+        area = np.concatenate(([0.0], np.cumsum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts))))
+        fit = (np.interp(tu, ts, area) - np.interp(tu - ripple_period, ts, area)) / ripple_period
+    else:
+        fit = vu
+    x = (tu - t0) / (t1 - t0) - 0.5
+    w = 2 * math.pi * f * (tu - t0)
+    basis = np.column_stack([np.ones_like(x), x, np.cos(w), np.sin(w)])
+    coef, *_ = np.linalg.lstsq(basis, fit, rcond=None)
+    return 2.0 * np.mean((vu - coef[1] * x) * np.exp(-1j * w))
+
+
+def tone_gain_detrended(t, vin, vout, f, t0, nper, ripple_period=None):
+    """Complex ratio out/in at f over nper whole periods from t0, each with its linear drift removed first
+    (tone_detrended): the tester's gain, which a relaxing output cannot move."""
+    a_in = tone_detrended(t, vin, f, t0, nper, ripple_period)
+    if abs(a_in) <= 1e-9 * float(np.max(np.abs(vin))):
+        raise MeasureError("no input tone at that frequency")
+    return tone_detrended(t, vout, f, t0, nper, ripple_period) / a_in
+
+
 def period_mean(t, v, t0, period, nper):
     """Average of v over nper whole periods from t0 (trapezoid over the simulator's own time points)."""
     if period <= 0 or nper < 1:
@@ -181,3 +227,92 @@ def period_mean(t, v, t0, period, nper):
     vals = np.interp(grid, t, v)
     return float(np.trapezoid(vals, grid) / (t1 - t0)) if hasattr(np, "trapezoid") else float(
         np.trapz(vals, grid) / (t1 - t0))
+
+
+def edges(t, v, th, rising):
+    """Times where v crosses th (linear interpolation), rising or falling."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    a = v > th
+    idx = np.nonzero(a[1:] != a[:-1])[0]
+    idx = idx[a[idx + 1] == rising]
+    f = (th - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + f * (t[idx + 1] - t[idx])
+
+
+# CLOCK OF A CHOPPED RECORD
+FCLK = 8000.0         # CLK8K, the specification's at every corner (signoff/gimchopina.limits.toml)
+CLOCK_TOL = 2e-6      # an SRF rise or P1 edge belongs to a clock beat when it lies within this of the beat
+
+
+def clock_check(d, t0, t1, what, chop=None):
+    """Refuse a chopped record whose clock missed or doubled a beat inside the read window [t0, t1].
+
+    The beats are the CLK8K rising edges where the record holds v(clk8k) (modes), else b_k = a + k/FCLK, with a the
+    median phase of the SRF rises near the window (one stray or missing pulse cannot move it). Each beat owns the
+    slot b_k +- CLOCK_TOL: clkgen's SRF rises a few ns after the clock edge and P1 moves ~0.2 us (falling) or
+    ~0.45 us (rising) after it. Over the window:
+      - every slot wholly inside the window holds exactly one SRF rise and exactly one P1 edge (either direction);
+      - a slot cut by an end of the window holds at most one of each inside the window;
+      - no SRF rise and no P1 edge lies in the window outside the slots.
+    With chopping on throughout (chop=None) P1 toggles at every beat. With chop, a CHOP_EN record (modes), a beat
+    with CHOP_EN low expects one P1 edge only if P1 is low before it (PH parks at 0, P1 high), and a beat at which
+    CHOP_EN changes may take either state. Returns the number of whole slots checked."""
+    t = np.asarray(d["time"].real, dtype=float)
+    srf, p1 = d["v(x1.srf)"].real, d["v(x1.p1)"].real
+    if t[0] > t0 + 1e-15 or t[-1] < t1 * (1 - 1e-9):
+        raise MeasureError(f"{what}: record covers {t[0]:.6g}..{t[-1]:.6g} s, not the window {t0:.6g}..{t1:.6g} s")
+    top = max(float(srf.max()), float(p1.max()))
+    if top < 0.5:
+        raise MeasureError(f"{what}: no clock in the record (SRF and P1 stay below 0.5 V)")
+    th = 0.5 * top
+    period = 1.0 / FCLK
+    srf_up = edges(t, srf, th, True)
+    p1_edges = np.sort(np.concatenate([edges(t, p1, th, True), edges(t, p1, th, False)]))
+    if "v(clk8k)" in d:
+        clk = d["v(clk8k)"].real
+        beats = edges(t, clk, 0.5 * float(clk.max()), True)
+    else:
+        near = srf_up[(srf_up >= t0 - period) & (srf_up <= t1 + period)]
+        if near.size < 2:
+            raise MeasureError(f"{what}: {near.size} SRF pulses near the window {1e3 * t0:.3f}..{1e3 * t1:.3f} ms")
+        lag = np.mod(near - near[0] + period / 2, period) - period / 2
+        a = near[0] + float(np.median(lag))
+        beats = a + period * np.arange(math.floor((t[0] - a) / period), math.ceil((t[-1] - a) / period) + 1)
+    problems = []
+    whole = 0
+    for b in beats:
+        lo, hi = b - CLOCK_TOL, b + CLOCK_TOL
+        if hi < t0 or lo > t1:
+            continue
+        cut = lo < t0 or hi > t1
+        a_lo, a_hi = max(lo, t0), min(hi, t1)
+        n_srf = int(np.count_nonzero((srf_up >= a_lo) & (srf_up <= a_hi)))
+        n_p1 = int(np.count_nonzero((p1_edges >= a_lo) & (p1_edges <= a_hi)))
+        if chop is None:
+            allowed = {1}
+        else:
+            after = np.interp(b + 1e-6, t, chop) > th
+            before = np.interp(b - 1e-6, t, chop) > th
+            parked = {1 if np.interp(lo, t, p1) < th else 0}
+            allowed = ({1} if after else parked) | (({1} if before else parked) if before != after else set())
+        if cut:
+            if n_srf > 1 or n_p1 > max(allowed):
+                problems.append(f"{n_srf} SRF rises and {n_p1} P1 edges in the cut slot at {1e3 * b:.4f} ms")
+            continue
+        whole += 1
+        if n_srf != 1:
+            problems.append(f"{n_srf} SRF rises at the beat {1e3 * b:.4f} ms")
+        if n_p1 not in allowed:
+            problems.append(f"{n_p1} P1 edges at the beat {1e3 * b:.4f} ms")
+    for name, found in (("SRF rise", srf_up), ("P1 edge", p1_edges)):
+        inside = found[(found >= t0) & (found <= t1)]
+        for e in inside:
+            if beats.size == 0 or np.min(np.abs(beats - e)) > CLOCK_TOL:
+                problems.append(f"{name} off the beat at {1e3 * e:.4f} ms")
+    if whole == 0:
+        problems.append("no whole clock beat inside the window")
+    if problems:
+        shown = "; ".join(problems[:4]) + (f"; and {len(problems) - 4} more" if len(problems) > 4 else "")
+        raise MeasureError(f"{what}: clock check over {1e3 * t0:.3f}..{1e3 * t1:.3f} ms failed: {shown}")
+    return whole

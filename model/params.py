@@ -65,6 +65,16 @@ class Params:
 
     source: str = ""            # which blocks were extracted
 
+    # SERVO AT +-50 mV OF ELECTRODE OFFSET (the servo deck's DC solve; absent from older parameter files)
+    vc_p50: float = None        # Vc that cancels +50 mV, V
+    vc_m50: float = None
+    gm2_p50: float = None       # small-signal Gm2 there, per side, S
+    gm2_m50: float = None
+    gm2_noise_f_p50: list = dataclasses.field(default_factory=list)
+    gm2_noise_i_p50: list = dataclasses.field(default_factory=list)    # per side, A/rtHz
+    gm2_noise_f_m50: list = dataclasses.field(default_factory=list)
+    gm2_noise_i_m50: list = dataclasses.field(default_factory=list)
+
     @property
     def f_chop(self):
         return self.f_clock / 2
@@ -86,8 +96,8 @@ class Params:
             raw = json.loads(text)
         except json.JSONDecodeError as e:
             raise ParamsError(f"parameter file is not JSON: {e}")
-        missing = [field.name for field in dataclasses.fields(cls)
-                   if field.name not in raw and field.default is dataclasses.MISSING]
+        missing = [field.name for field in dataclasses.fields(cls) if field.name not in raw
+                   and field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING]
         if missing:
             raise ParamsError(f"parameter file lacks {', '.join(missing)}")
         values = {}

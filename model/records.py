@@ -16,6 +16,7 @@ LINEARITY_LIMIT = 2.0       # % from 1 to 20 mV, the specification's row
 OFFSET = 50e-3
 BANDS = [1e-3, 0.1e-3]      # output bands of a settled acquisition, V
 ECG_BAND = (0.5, 150.0)     # Hz
+EEG_BAND = (0.5, 100.0)     # Hz
 
 # PQRST of one beat: amplitude (V), centre from R (s), width (s)
 BEAT = [(0.15e-3, -0.200, 0.025), (-0.10e-3, -0.035, 0.008), (1.00e-3, 0.0, 0.010), (-0.25e-3, 0.035, 0.008),
@@ -35,23 +36,45 @@ def ecg(t, period=BEAT_PERIOD, first=0.5):
     return sum(a * np.exp(-0.5 * ((phase - centre) / width) ** 2) for a, centre, width in BEAT)
 
 
-def commit():
-    found = _git("rev-parse", "--short", "HEAD")
+# Folders whose tracked files make the records: a record names one commit, so none may differ from it. The
+# generator's own output (model/records/) is left out.
+WATCHED = ("ip", "model", "benches", "signoff", "layout", "tools", "trim")
+OWN_OUTPUT = "model/records"
+
+
+class TreeError(Exception):
+    """The working tree cannot name one commit for the records (no git, or uncommitted changes)."""
+
+
+def commit(root=None):
+    """The short hash of HEAD, refused when tracked files under WATCHED differ from it."""
+    root = root or ROOT
+    found = (_git(root, "rev-parse", "--short", "HEAD") or "").strip()
     if not found:
-        return "no git commit found"
-    return f"commit {found}" + (" with local changes" if _git("status", "--porcelain", "--untracked-files=no") else "")
+        raise TreeError(f"no git commit found in {root}: the records must name the commit they were made on")
+    changed = _git(root, "status", "--porcelain", "--untracked-files=no", "--", *WATCHED,
+                   f":(exclude){OWN_OUTPUT}")
+    if changed is None:
+        raise TreeError(f"git status failed in {root}")
+    files = [line[3:] for line in changed.splitlines() if line.strip()]
+    if files:
+        shown = ", ".join(files[:8]) + (f" and {len(files) - 8} more" if len(files) > 8 else "")
+        raise TreeError(f"uncommitted changes to tracked files under {', '.join(w + '/' for w in WATCHED)}: "
+                        f"{shown}; commit or stash them first: every record names the commit it was made on "
+                        f"(HEAD is {found})")
+    return f"commit {found}"
 
 
-def provenance(path, p):
-    return f"parameters at {p.corner}: bench model_blocks ({p.source}), {os.path.relpath(path, ROOT)}, {commit()}"
+def provenance(path, p, made_on):
+    return f"parameters at {p.corner}: bench model_blocks ({p.source}), {os.path.relpath(path, ROOT)}, {made_on}"
 
 
-def _git(*words):
+def _git(root, *words):
     try:
-        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, timeout=30)
+        done = subprocess.run(["git", "-C", root, *words], capture_output=True, text=True, timeout=30)
     except (OSError, subprocess.TimeoutExpired):
-        return ""
-    return done.stdout.strip() if done.returncode == 0 else ""
+        return None
+    return done.stdout if done.returncode == 0 else None
 
 
 # RECORDS
@@ -79,24 +102,33 @@ def spectrum(sets, corner="tt"):
     p = sets[corner]
     f = np.logspace(math.log10(0.05), math.log10(4e3), 37)
     parts = channel.noise_parts(p, f)
+    out = channel.noise_out(p, f)
+    g40 = channel.gain_40(p)
     fc = channel.servo_corner(p.gm1, p.gm2, p.transimpedance, p.c_s)
-    lines = ["# Input-referred noise density of the channel (model, nV/rtHz). core: the .noise floor of the static",
-             "# channel (3-5 kHz mean, choppers held) times the SRF hold's folding factor, an estimate, because ngspice",
-             "# has no periodic noise analysis. gm2: servo_gm2's current noise through R_T over the gain. gm1:",
-             "# servo_gm1's input noise times the servo loop gain over the gain (it reaches the output below the corner).",
+    lines = ["# Noise density of the channel (model, nV/rtHz). Columns core, gm2, gm1 and total are INPUT-REFERRED:",
+             "# each source over the gain at its frequency. core: the .noise floor of the static channel (3-5 kHz mean,",
+             "# choppers held) times the SRF hold's folding factor, an estimate, because ngspice has no periodic noise",
+             "# analysis. gm2: servo_gm2's current noise through R_T over the gain. gm1: servo_gm1's input noise times",
+             "# the servo loop gain over the gain (it reaches the output below the corner). Column out_over_g40 is",
+             "# OUTPUT-REFERRED: the total density at OUTP-OUTN, each source shaped as it reaches the output (core",
+             "# G0/(1+T), gm2 R_T/(1+T), gm1 T/(1+T), T the servo loop gain), divided by the gain at 40 Hz; it is what",
+             "# a band integral of the output reads at the input (noise_band).",
              f"# {corner}: servo corner {fc:.3f} Hz, fold factor "
-             f"{channel.fold_factor(p.hold_share, channel.noise_bandwidth(p), p.f_clock):.3f}", "",
-             "freq_hz      core    gm2      gm1       total"]
+             f"{channel.fold_factor(p.hold_share, channel.noise_bandwidth(p), p.f_clock):.3f}, |G(40 Hz)| {g40:.4f}",
+             "", "freq_hz      core    gm2      gm1       total   out_over_g40"]
     for k, freq in enumerate(f):
         lines.append(f"{freq:9.4g}  {1e9 * parts['core'][k]:6.1f}  {1e9 * parts['gm2'][k]:7.1f}  "
-                     f"{1e9 * parts['gm1'][k]:8.1f}  {1e9 * parts['total'][k]:8.1f}")
-    lines += ["", "corner  floor_nv  folded_nv  at_10hz_nv  rms_uv_0.5_150hz"]
+                     f"{1e9 * parts['gm1'][k]:8.1f}  {1e9 * parts['total'][k]:8.1f}  {1e9 * out['total'][k] / g40:12.1f}")
+    lines += ["", "# rms_in_uv: the input-referred total integrated over 0.5-150 Hz. noise_band_uv: the output-referred",
+              "# total integrated over 0.5-150 Hz (and 0.5-100 Hz for EEG) over |G(40 Hz)|, the model bench's noise_band.",
+              "", "corner  floor_nv  folded_nv  at_10hz_nv  rms_in_uv_0.5_150hz  noise_band_uv  noise_band_eeg_uv"]
     for name, q in sets.items():
         band = np.logspace(math.log10(ECG_BAND[0]), math.log10(ECG_BAND[1]), 400)
         total = channel.noise_parts(q, band)["total"]
         rms = math.sqrt(np.trapezoid(total ** 2, band))
         lines.append(f"{name:6s}  {1e9 * math.sqrt(q.floor_psd):8.1f}  {1e9 * channel.noise_parts(q, [1e3])['core'][0]:9.1f}"
-                     f"  {1e9 * channel.noise_parts(q, [10.0])['total'][0]:10.1f}  {1e6 * rms:16.3f}")
+                     f"  {1e9 * channel.noise_parts(q, [10.0])['total'][0]:10.1f}  {1e6 * rms:19.3f}"
+                     f"  {1e6 * channel.noise_band(q, *ECG_BAND):13.3f}  {1e6 * channel.noise_band(q, *EEG_BAND):17.3f}")
     return lines
 
 
@@ -182,12 +214,14 @@ def plot_noise(p, path, label):
     for name, style in (("total", "-"), ("core", "--"), ("gm2", "-."), ("gm1", ":")):
         ax.loglog(f, 1e9 * parts[name], style, label={"total": "total", "core": "core floor, folded (estimate)",
                                                       "gm2": "servo_gm2", "gm1": "servo_gm1"}[name])
+    ax.loglog(f, 1e9 * channel.noise_out(p, f)["total"] / channel.gain_40(p), color="black", linewidth=1.5,
+              label="total at the output / G(40 Hz)")
     ax.axvline(fc, color="tab:gray", linestyle="--", linewidth=1)
     ax.annotate(f"servo corner {fc:.2f} Hz", (fc, 15), xytext=(6, 0), textcoords="offset points", fontsize=8)
     ax.set_ylim(10, 1e5)
     ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("input noise (nV/rtHz)")
-    ax.set_title(f"Input-referred noise, model at {label}", fontsize=10)
+    ax.set_ylabel("noise at the input (nV/rtHz)")
+    ax.set_title(f"Noise referred to the input, model at {label}", fontsize=10)
     ax.grid(True, which="both", linewidth=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
@@ -197,7 +231,7 @@ def plot_noise(p, path, label):
 
 # MAIN
 
-def load(entries):
+def load(entries, made_on):
     sets, sources = {}, {}
     for entry in entries:
         if "=" not in entry:
@@ -210,7 +244,7 @@ def load(entries):
             raise ParamsError(f"{name}: {e}")
         if sets[name].corner != name:
             raise ParamsError(f"{path} holds corner {sets[name].corner}, not {name}")
-        sources[name] = provenance(path, sets[name])
+        sources[name] = provenance(path, sets[name], made_on)
     if "tt" not in sets:
         raise ParamsError("the records need the tt parameters")
     return sets, sources
@@ -218,12 +252,24 @@ def load(entries):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.records")
-    parser.add_argument("--params", action="append", required=True, metavar="CORNER=PATH")
+    parser.add_argument("--params", action="append", metavar="CORNER=PATH")
     parser.add_argument("--out", default=os.path.join(ROOT, "model", "records"))
     parser.add_argument("--plots", default=None, help="folder for the datasheet's PNG plots")
+    parser.add_argument("--check-tree", action="store_true",
+                        help="only check that the tree names one commit (make model-records runs it first)")
     args = parser.parse_args(argv)
     try:
-        sets, sources = load(args.params)
+        made_on = commit()
+    except TreeError as e:
+        print(f"records: refused: {e}", file=sys.stderr)
+        return 1
+    if args.check_tree:
+        print(f"records: the tree is {made_on}")
+        return 0
+    if not args.params:
+        parser.error("--params CORNER=PATH is required")
+    try:
+        sets, sources = load(args.params, made_on)
     except ParamsError as e:
         print(f"records: {e}", file=sys.stderr)
         return 1
@@ -242,7 +288,7 @@ def main(argv=None):
         with open(os.path.join(args.out, f"{name}.txt"), "w") as stream:
             stream.write("\n".join(head + body) + "\n")
     if args.plots:
-        label = f"tt ({commit()})"
+        label = f"tt ({made_on})"
         try:
             plot_gain(sets["tt"], os.path.join(args.plots, "gain_vs_frequency.png"), label)
             plot_noise(sets["tt"], os.path.join(args.plots, "noise_spectrum.png"), label)

@@ -102,3 +102,57 @@ def test_period_mean_known_value_and_edge_weighting():
     m = period_mean(t, v, 0.0, 250e-6, 4)
     assert abs(m - 0.25) < 0.01
     assert abs(period_mean(t, 2 * v + 1, 0.0, 250e-6, 4) - 1.5) < 0.02
+
+
+# DRIFT (R26): a relaxing output must not read as gain
+
+def ramp_record(k, curve_tau=None, ripple=0.0):
+    """1 mV 40 Hz at the input, 10x at the output on a drift of initial slope k (V/s): straight, or an exponential
+    relaxation of time constant curve_tau (the servo's, 1/(2 pi 0.5 Hz)); ripple: a 4 kHz chopping square."""
+    t = np.linspace(0, 0.028, 56001)
+    vin = 1e-3 * np.sin(2 * np.pi * 40 * t)
+    if curve_tau is None:
+        drift = k * t
+    else:
+        drift = -k * curve_tau * np.exp(-t / curve_tau)
+    vout = 10 * vin + 0.3 + drift + ripple * np.sign(np.sin(2 * np.pi * 4000 * t))
+    return t, vin, vout
+
+
+def test_tone_on_a_ramp_reads_its_gain_only_when_detrended():
+    from model.measure import tone_gain_detrended
+    for k in (9.6e-3, -9.6e-3):
+        t, vin, vout = ramp_record(k)
+        plain = tone_gain(t, vin, vout, 40.0, 2e-3, 1).real
+        detrended = tone_gain_detrended(t, vin, vout, 40.0, 2e-3, 1).real
+        assert abs(detrended / 10 - 1) < 5e-4                    # within 0.05 %
+        assert abs(plain / 10 - 1) > 3e-3                        # the plain DFT reads the drift (k T / pi: 0.76 %)
+        assert np.sign(plain - 10) == -np.sign(k)
+        # k T / pi against the 10 mV output, projected on the tone's phase at the window's start (28.8 deg)
+        assert abs(plain / 10 - 1 + k * 0.025 / np.pi / 10e-3 * np.cos(2 * np.pi * 40 * 2e-3)) < 2e-5
+    t, vin, vout = ramp_record(0.0)
+    assert abs(tone_gain_detrended(t, vin, vout, 40.0, 2e-3, 1) - tone_gain(t, vin, vout, 40.0, 2e-3, 1)) < 1e-9
+
+
+def test_detrended_tone_under_ripple_and_a_relaxing_servo():
+    from model.measure import tone_detrended, tone_gain_detrended
+    tau = 1 / (2 * np.pi * 0.5)
+    t, vin, vout = ramp_record(9.6e-3, curve_tau=tau)
+    assert abs(tone_gain_detrended(t, vin, vout, 40.0, 2e-3, 1).real / 10 - 1) < 5e-4
+    # a +-5 mV chopping square (the core's offset demodulated) is not orthogonal to the line over the window: the
+    # line is fitted on the chopping-period mean, which removes it
+    t, vin, vout = ramp_record(9.6e-3, curve_tau=tau, ripple=5e-3)
+    assert abs(tone_gain_detrended(t, vin, vout, 40.0, 2e-3, 1, ripple_period=250e-6).real / 10 - 1) < 5e-4
+    assert abs(tone_gain_detrended(t, vin, vout, 40.0, 2e-3, 1).real / 10 - 1) > 3e-3
+    with pytest.raises(MeasureError):
+        tone_gain_detrended(t, vin, vout, 40.0, 0.1e-3, 1, ripple_period=250e-6)   # no record for the mean
+    # the amplitude and phase of a tone alone, and a swapped output's sign
+    t = np.linspace(0, 0.05, 20001)
+    a = tone_detrended(t, 2e-3 * np.cos(2 * np.pi * 40 * t) + 0.01 * t, 40.0, 0.0, 2)
+    assert abs(a - 2e-3) < 1e-9
+    t, vin, vout = ramp_record(9.6e-3)
+    assert tone_gain_detrended(t, vin, 0.6 - vout, 40.0, 2e-3, 1).real < -9.99
+    with pytest.raises(MeasureError):
+        tone_gain_detrended(t, vin, vout, 40.0, 10e-3, 1)          # window past the record's end
+    with pytest.raises(MeasureError):
+        tone_gain_detrended(t, 0 * t + 0.7, vout, 40.0, 2e-3, 1)   # no input tone

@@ -73,7 +73,10 @@ def core_records(tmp_path, gain=10.0, buffer=0.999, step=0.04, code=16, r_t=9e4,
     return {name: via_file(tmp_path, name, record) for name, record in records.items()}
 
 
-def servo_records(tmp_path, gm1=2.5e-6, gm2=14e-6, limit=55e-9, swap=False):
+def servo_records(tmp_path, gm1=2.5e-6, gm2=14e-6, limit=55e-9, swap=False, target=10 * 0.999 * 0.05 / 9e4,
+                  reached=1.0, gm2_50=20e-6, noise_50=60e-12):
+    """As the servo deck writes them; at +-50 mV Gm2 runs at gm2_50 with a flat current noise noise_50 per side,
+    its DC solve having reached `reached` times the target current per side."""
     sign = -1.0 if swap else 1.0
     ac = {"frequency": np.array([10.0 + 0j]), "v(g1p)": 1.1 + 0.5 + 0j, "v(g1n)": 1.1 - 0.5 + 0j,
           "v(cs2p)": 1.3 + 0.5 + 0j, "v(cs2n)": 1.3 - 0.5 + 0j, "i(vcs1)": sign * gm1 + 0j,
@@ -88,8 +91,17 @@ def servo_records(tmp_path, gm1=2.5e-6, gm2=14e-6, limit=55e-9, swap=False):
     n2 = {"frequency": f, "onoise_spectrum": 2 * 45e-12 / np.sqrt(f / 10)}
     op = {"v(cs1p)": np.array([1.3]), "v(cs1n)": np.array([1.3]), "v(cs2p)": np.array([1.3]),
           "v(cs2n)": np.array([1.3]), "i(vcs1)": np.array([0.0]), "i(vsp)": np.array([0.0]), "i(vsn)": np.array([0.0])}
+    i50 = reached * target
+    vc50 = i50 / gm2_50
+    op_p = {"v(cs2p)": np.array([1.3 + vc50 / 2]), "v(cs2n)": np.array([1.3 - vc50 / 2]),
+            "i(vsp)": np.array([i50]), "i(vsn)": np.array([-i50])}
+    op_m = {"v(cs2p)": np.array([1.3 - vc50 / 2]), "v(cs2n)": np.array([1.3 + vc50 / 2]),
+            "i(vsp)": np.array([-i50]), "i(vsn)": np.array([i50])}
+    n50 = {"frequency": f, "onoise_spectrum": 2 * noise_50 + 0 * f, "inoise_spectrum": noise_50 / gm2_50 + 0 * f}
     records = {"model_servo_ac": ac, "model_servo_gm1_dc": one, "model_servo_gm2_dc": two,
-               "model_servo_gm1_noise": n1, "model_servo_gm2_noise": n2, "model_servo_op": op}
+               "model_servo_gm1_noise": n1, "model_servo_gm2_noise": n2, "model_servo_op": op,
+               "model_servo_op_p50": op_p, "model_servo_op_m50": op_m, "model_servo_gm2_noise_p50": n50,
+               "model_servo_gm2_noise_m50": n50}
     return {name: via_file(tmp_path, name, record) for name, record in records.items()}
 
 
@@ -176,6 +188,17 @@ def test_servo_known_transconductances(tmp_path):
     assert abs(f["gm2_noise_i"][0] / (45e-12 / np.sqrt(0.05 / 10)) - 1) < 1e-9
 
 
+def test_servo_at_the_solved_offset_points(tmp_path):
+    target = 10 * 0.999 * 0.05 / 9e4
+    f = blocks.servo_figures(servo_records(tmp_path), target)
+    assert abs(f["gm2_p50"] - 20e-6) < 1e-12 and abs(f["gm2_m50"] - 20e-6) < 1e-12
+    assert abs(f["vc_p50"] - target / 20e-6) < 1e-9 and abs(f["vc_m50"] + target / 20e-6) < 1e-9
+    assert np.allclose(f["gm2_noise_i_p50"], 60e-12) and np.allclose(f["gm2_noise_i_m50"], 60e-12)
+    assert abs(blocks.offset_current(core_records(tmp_path)) - target) < 1e-12
+    with pytest.raises(MeasureError, match="DC solve"):
+        blocks.servo_figures(servo_records(tmp_path, reached=0.98), target)   # the solve stopped 2 % short
+
+
 def test_servo_swapped_gives_negative_transconductance(tmp_path):
     f = blocks.servo_figures(servo_records(tmp_path, swap=True))
     assert f["gm1"] < 0 and f["gm2"] < 0
@@ -217,17 +240,34 @@ def test_clock_without_clock_fails():
 
 # TRANSISTOR CHANNEL
 
-def channel_record(gain, t_end=0.028):
+def channel_record(gain, t_end=0.028, drop_p1=None):
+    """The chopped channel's record with clkgen's SRF (12.5 us a beat) and P1 (toggling 0.2 us after each beat) from
+    the first CLK8K edge at 30 us; drop_p1 leaves out the toggle of that beat."""
     t = np.linspace(0, t_end, 56001)
     vin = 1e-3 * np.sin(2 * np.pi * 40 * t)
+    since = t - 30e-6
+    toggles = np.where(since >= 0.2e-6, np.floor((since - 0.2e-6) / 125e-6) + 1, 0)
+    if drop_p1 is not None:
+        toggles = toggles - (toggles > drop_p1)
     return {"time": t, "v(eps)": 0.7 + vin / 2, "v(ens)": 0.7 - vin / 2,
             "v(outp)": 1.1 + gain * vin / 2 + 5e-3 * np.sign(np.sin(2 * np.pi * 4000 * t)),
-            "v(outn)": 1.1 - gain * vin / 2 + 5e-3 * np.sign(np.sin(2 * np.pi * 4000 * t))}
+            "v(outn)": 1.1 - gain * vin / 2 + 5e-3 * np.sign(np.sin(2 * np.pi * 4000 * t)),
+            "v(x1.srf)": np.where((since >= 0) & (np.mod(since, 125e-6) < 12.5e-6), 1.8, 0.0),
+            "v(x1.p1)": np.where(toggles % 2 == 0, 1.8, 0.0)}
 
 
 def test_transistor_gain_known_and_swapped(tmp_path):
     assert abs(blocks.transistor_gain(via_file(tmp_path, "c", channel_record(9.9))) - 9.9) < 1e-3
     assert abs(blocks.transistor_gain(via_file(tmp_path, "c", channel_record(-10.0))) + 10.0) < 1e-3
+
+
+def test_transistor_gain_refuses_a_missing_toggle_and_a_record_without_the_clock(tmp_path):
+    with pytest.raises(MeasureError, match="P1 edges"):
+        blocks.transistor_gain(via_file(tmp_path, "c", channel_record(10.0, drop_p1=100)))    # at 12.53 ms
+    record = channel_record(10.0)
+    del record["v(x1.p1)"]
+    with pytest.raises(MeasureError):
+        blocks.transistor_gain(via_file(tmp_path, "c", record))
 
 
 def test_transistor_gain_short_record_fails(tmp_path):

@@ -212,3 +212,74 @@ def test_params_check_refuses_nonsense():
     p.check()
     with pytest.raises(ParamsError):
         dataclasses.replace(p, floor_psd=float("nan")).check()
+
+
+# NOISE IN A BAND
+
+def _highpass_integral(f1, f2, t0, tau):
+    """Closed form of the integral of |1 / (1 + T)|^2 df, T = T0 / (1 + j 2 pi f tau), and of |T / (1 + T)|^2."""
+    b = 2 * math.pi * tau / (1 + t0)
+    arc = (math.atan(b * f2) - math.atan(b * f1)) / (2 * math.pi * tau * (1 + t0))
+    return (f2 - f1) - ((1 + t0) ** 2 - 1) * arc, t0 ** 2 * arc
+
+
+def test_noise_band_known_answers():
+    p = params()
+    t0 = 2.5e-6 * 14e-6 * 9e4 * 1e9               # Gm1 Gm2 R_T R_L
+    tau = 1e9 * 1e-6                               # R_L C_S
+    hp, lp = _highpass_integral(0.5, 150.0, t0, tau)
+    g40 = abs(channel.channel_gain(p))
+    # servo_gm2's flat 45 pA/rtHz per side through R_T / (1 + T)
+    assert abs(channel.noise_band(p, 0.5, 150.0, parts=("gm2",)) / (9e4 * 45e-12 * math.sqrt(hp) / g40) - 1) < 1e-4
+    # servo_gm1's flat 3 uV/rtHz through T / (1 + T)
+    assert abs(channel.noise_band(p, 0.5, 150.0, parts=("gm1",)) / (3e-6 * math.sqrt(lp) / g40) - 1) < 1e-4
+    # the core's folded floor through G0 / (1 + T), and all three in quadrature
+    core = 30e-9 * channel.fold_factor(0.1, 1e5, 8000.0) * 10 * math.sqrt(hp) / g40
+    assert abs(channel.noise_band(p, 0.5, 150.0, parts=("core",)) / core - 1) < 1e-4
+    total = math.sqrt(core ** 2 + (9e4 * 45e-12) ** 2 * hp / g40 ** 2 + 9e-12 * lp / g40 ** 2)
+    assert abs(channel.noise_band(p, 0.5, 150.0) / total - 1) < 1e-4
+    # far above the corner the output form over G(40) is the input-referred density
+    out = channel.noise_out(p, [100.0])
+    assert abs(out["gm2"][0] / g40 / channel.noise_parts(p, [100.0])["gm2"][0] - 1) < 1e-3
+
+
+def test_noise_band_refuses_bands_outside_the_simulation_and_absent_offsets():
+    p = params()                                   # servo noise simulated from 0.05 Hz to 4 kHz
+    for low, high in ((0.01, 100.0), (0.5, 5e3), (150.0, 0.5), (0.0, 100.0)):
+        with pytest.raises(ParamsError):
+            channel.noise_band(p, low, high)
+    with pytest.raises(ParamsError):
+        channel.noise_band(p, 0.5, 150.0, parts=("gm3",))
+    with pytest.raises(ParamsError):
+        channel.noise_band(p, 0.5, 150.0, offset=0.05)     # a parameter set without the +-50 mV point
+    f = np.logspace(np.log10(0.05), np.log10(4e3), 40).tolist()
+    q = params(gm2_p50=28e-6, gm2_noise_f_p50=f, gm2_noise_i_p50=[90e-12] * 40,
+               gm2_m50=28e-6, gm2_noise_f_m50=f, gm2_noise_i_m50=[45e-12] * 40)
+    # at +50 mV twice the current noise and twice the Gm2: a loop gain twice as high
+    t0 = 2.5e-6 * 28e-6 * 9e4 * 1e9
+    hp, _ = _highpass_integral(0.5, 150.0, t0, 1e3)
+    g40 = channel.gain_40(q, 0.05)
+    assert abs(channel.noise_band(q, 0.5, 150.0, parts=("gm2",), offset=0.05) / (9e4 * 90e-12 * math.sqrt(hp) / g40)
+               - 1) < 1e-4
+    assert channel.noise_band(q, 0.5, 150.0, parts=("gm2",), offset=-0.05) < \
+        channel.noise_band(q, 0.5, 150.0, parts=("gm2",), offset=0.05)
+    assert abs(channel.gain_40(q, 0.05) / abs(channel.channel_gain(q)) - 1) < 1e-3
+    with pytest.raises(ParamsError):
+        channel.noise_band(q, 0.5, 150.0, offset=0.02)
+
+
+def test_bench_prints_the_band_noise_at_each_offset():
+    from model import bench
+    f = np.logspace(np.log10(0.05), np.log10(4e3), 40).tolist()
+    q = params(gm2_p50=14e-6, gm2_noise_f_p50=f, gm2_noise_i_p50=[45e-12] * 40,
+               gm2_m50=14e-6, gm2_noise_f_m50=f, gm2_noise_i_m50=[45e-12] * 40)
+    figures = bench.noise_figures(q)
+    for suffix in ("", "_p50", "_m50"):
+        for name in ("noise_band", "noise_band_eeg", "noise_band_gm1", "noise_band_gm2"):
+            assert np.isfinite(figures[name + suffix])
+        assert abs(figures["noise_band" + suffix] - figures["noise_band"]) < 1e-9   # the same servo at each point
+    assert abs(figures["noise_band"] - 1e6 * channel.noise_band(q, 0.5, 150.0)) < 1e-9
+    assert figures["noise_band_eeg"] < figures["noise_band"]
+    assert figures["noise_band_gm2"] < figures["noise_band"]
+    with pytest.raises(ParamsError):
+        bench.noise_figures(params())                               # no +-50 mV point: no figure

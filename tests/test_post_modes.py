@@ -174,3 +174,22 @@ def test_modes_refuses_missing_frame_short_and_garbled_records():
     d["v(x1.xtrim.s0)"] = 0 * d["time"]                        # the selector never moves
     with pytest.raises(MeasureError):
         post.modes(d)
+
+
+def test_modes_clock_check(clean):
+    # 83 beats from 30 us to 10.3 ms, all whole slots; CHOP_EN low from beat 40 to beat 52 parks P1 high
+    assert clean["clock_beats"] == 83
+    d = modes_record()
+    t = d["time"]
+    p1 = d["v(x1.p1)"]
+    dropped = dict(d, **{"v(x1.p1)": np.where(t > T0 + 20 * TCK + 0.1e-6, VDD - p1, p1)})
+    with pytest.raises(MeasureError, match="P1 edges"):
+        post.modes(dropped)                                    # the toggle of beat 20 missing, chopping on
+    b = T0 + 45 * TCK
+    glitch = dict(d, **{"v(x1.p1)": np.where((t > b + 0.2e-6) & (t < b + 0.6e-6), 0.0, p1)})
+    with pytest.raises(MeasureError, match="P1 edges"):
+        post.modes(glitch)                                     # P1 moves while chopping is off
+    srf = d["v(x1.srf)"]
+    doubled = dict(d, **{"v(x1.srf)": np.where((t > b + 60e-6) & (t < b + 65e-6), VDD, srf)})
+    with pytest.raises(MeasureError, match="SRF"):
+        post.modes(doubled)

@@ -113,8 +113,10 @@ def test_post_refuses_broken_logs(tmp_path, mangle):
 def test_tester_reads_one_gain_line():
     sys.path.insert(0, os.path.join(ROOT, "trim"))
     import sar as tester
-    assert tester.gain_from_output("gain = 10.0131\ngain_err_pct = 0.131\n") == pytest.approx(10.0131)
-    assert tester.gain_from_output("gain = -9.98\n") == pytest.approx(-9.98)
-    for text in ["", "gain_err_pct = 0.1\n", "gain = 10.0\ngain = 10.1\n", "gain = ten\n"]:
+    out = "gain = 10.0190\ngain_err_pct = 0.190\ngain_detrended = 10.0131\nclock_beats = 200\n"
+    assert tester.gain_from_output(out) == pytest.approx(10.0131)    # the tester's figure, not the plain DFT
+    assert tester.gain_from_output("gain_detrended = -9.98\n") == pytest.approx(-9.98)
+    for text in ["", "gain = 10.0\n", "gain_err_pct = 0.1\n", "gain_detrended = 10.0\ngain_detrended = 10.1\n",
+                 "gain_detrended = ten\n"]:
         with pytest.raises(ValueError):
             tester.gain_from_output(text)

@@ -24,7 +24,7 @@ SOURCE = {
     "linearity": "extracted", "servo_supply": "extracted", "servo_chop": "extracted", "startup": "extracted",
     "op_core": "extracted", "loop_servo": "extracted", "servo_recover": "extracted", "cmrr": "extracted",
     "noise": "extracted", "loop_core": "extracted", "loop_cmfb": "extracted", "model_trim": "extracted",
-    "modes": "extracted", "servo_hold": "extracted",
+    "modes": "extracted", "servo_hold": "extracted", "servo_hold_cm": "extracted", "servo_reenable": "extracted",
     "loop_buf": "schematic", "loop_g1cm": "schematic", "loop_gm2": "schematic", "servo_noise": "schematic",
     "clkgen": "schematic",
     "model": "model and extracted",

@@ -2,9 +2,13 @@
 """Tester trim of the gain at typical: the successive-approximation search on the chopped channel.
 
 Each step writes the trial code to build/trim/step_code.spice, runs the bench trim_step (trim/step.sp: the whole
-channel on transistors, chopping on, servo on with C_S preset, a 1 mV 40 Hz tone through 10 kOhm) through the
-sign-off tool at the typical corner, and reads the gain that benches/post.py prints. model.trim.sar makes the
-decisions. Writes trim/typical_code.spice and the record trim/sar_tt.txt.
+channel on transistors, chopping on, C_S preset to 0 V and then held with SERVO_EN = 0, a 1 mV 40 Hz tone through
+10 kOhm) through the sign-off tool at the typical corner, and reads the tester's gain that benches/post.py prints,
+gain_detrended: the 40 Hz DFT after removing the output's linear drift over the period (model.measure.
+tone_gain_detrended). With the servo held, servo_gm2's output offset cannot move the output during the
+measurement, and what drift is left (C_S's own leakage, the core settling) does not read as gain (design review
+R26: a drift of k over a window T adds about k T / pi to the amplitude; 9.6 mV/s read -0.67 %). model.trim.sar
+makes the decisions. Writes trim/typical_code.spice and the record trim/sar_tt.txt.
 Usage: python3 trim/sar.py
 """
 import os
@@ -18,13 +22,13 @@ sys.path.insert(0, ROOT)
 from model.trim import TARGET, error_pct, sar  # noqa: E402
 
 STEP_CODE = os.path.join(ROOT, "build", "trim", "step_code.spice")
-GAIN = re.compile(r"^gain = ([-+0-9.eE]+)\s*$", re.M)
+GAIN = re.compile(r"^gain_detrended = ([-+0-9.eE]+)\s*$", re.M)
 
 
 def gain_from_output(text):
     found = GAIN.findall(text)
     if len(found) != 1:
-        raise ValueError(f"expected one 'gain = ' line, found {len(found)}")
+        raise ValueError(f"expected one 'gain_detrended = ' line, found {len(found)}")
     return float(found[0])
 
 
@@ -56,7 +60,8 @@ def main():
     minutes = {c: m for c, _, m in log}
     lines = ["# Tester trim at typical (tt, 1.8 V, 27 C): successive approximation on the chopped channel",
              "# made by: python3 trim/sar.py (make trim); bench trim_step, deck trim/step.sp; the core extracted from",
-             "# its layout, the other leaves schematic; 1 mV 40 Hz through 10 kOhm, gain by DFT over one 40 Hz period",
+             "# its layout, the other leaves schematic; 1 mV 40 Hz through 10 kOhm, C_S preset to 0 V and held",
+             "# (SERVO_EN = 0); gain by DFT over one 40 Hz period after removing the linear drift (gain_detrended)",
              "# step  code  bits   gain      error_%  decision   minutes"]
     for step, trial, gain, decision in steps:
         lines.append(f"{step:5d}  {trial:4d}  {trial:05b}  {gain:.5f}  {100 * (gain / TARGET - 1):+.3f}   "

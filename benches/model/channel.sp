@@ -7,9 +7,9 @@
 .include "../../ip/gimchopina.sp"
 .include "../inc/harness.sp"
 .options klu
-.save v(outp) v(outn) v(eps) v(ens)
+.save v(outp) v(outn) v(eps) v(ens) v(x1.srf) v(x1.p1)
 .control
 set num_threads=1
 tran 0.5u 27.01m 0 2u
-write model_channel.raw v(outp) v(outn) v(eps) v(ens)
+write model_channel.raw v(outp) v(outn) v(eps) v(ens) v(x1.srf) v(x1.p1)
 .endc

@@ -2,7 +2,11 @@
 * current; servo_gm2 with Vc set by VFC between pins whose common mode a second servo_gm1 holds, as in the channel,
 * and its outputs into sources at the S-node level through the held feedback chopper. HP/HN read those currents.
 * Each group has its own bias block; the model sets vo_cm (the outputs' level) and vs_lvl (the S nodes' level).
-.param vo_cm=1.17 vs_lvl=1.3
+* Last, the GM2 group is taken to the Vc that cancels +50 mV and then -50 mV of electrode offset, which this deck
+* solves at DC: the model sets i2_50, the current per side that cancels 50 mV (G0 x 50 mV / R_T, from the core
+* deck), and a secant search on VFC's DC level (one operating point a step) finds the Vc at which Gm2 delivers
+* +i2_50 or -i2_50 per side; the .noise of Gm2 then runs at that Vc.
+.param vo_cm=1.17 vs_lvl=1.3 i2_50=5.5u
 VDD vdd 0 {vdd}
 VSEN sen 0 {vdd}
 
@@ -56,6 +60,9 @@ VSN son 0 {vs_lvl}
 HP hp 0 VSP 1
 HN hn 0 VSN 1
 
+* TARGET OF THE +-50 MV POINTS (a readout for the control section; it drives nothing)
+VI2T i2t 0 {i2_50}
+
 .control
 set num_threads=1
 
@@ -78,4 +85,48 @@ dc vgd -0.5 0.5 0.02
 write model_servo_gm1_dc.raw v(g1p) v(g1n) i(vcs1)
 dc vfc -0.6 0.6 0.02
 write model_servo_gm2_dc.raw v(cs2p) v(cs2n) i(vsp) i(vsn)
+
+* GM2 AT +-50 MV OF ELECTRODE OFFSET
+* Secant search on VFC's DC level for Gm2's current per side, (i(VSP) - i(VSN)) / 2, equal to +i2_50 (+50 mV) and
+* -i2_50 (-50 mV), from Vc = 0 and +-0.3 V, to 1e-5 of the target (the model checks 1e-3 on the written point);
+* then the point and Gm2's .noise there, whose inoise gives Gm2's small-signal gain at that Vc.
+op
+let target = v(i2t)
+set i2t = "$&target"
+foreach side 1 -1
+  set xa = 0
+  let start = 0.3 * $side
+  set xb = "$&start"
+  alter vfc dc = $xa
+  op
+  let err = 0.5 * (i(vsp) - i(vsn)) - $side * $i2t
+  set ea = "$&err"
+  alter vfc dc = $xb
+  op
+  let err = 0.5 * (i(vsp) - i(vsn)) - $side * $i2t
+  set eb = "$&err"
+  repeat 40
+    if abs($eb) > 1e-5 * $i2t
+      let xc = $xb - $eb * ($xb - $xa) / ($eb - $ea)
+      set xa = $xb
+      set ea = $eb
+      set xb = "$&xc"
+      alter vfc dc = $xb
+      op
+      let err = 0.5 * (i(vsp) - i(vsn)) - $side * $i2t
+      set eb = "$&err"
+    end
+  end
+  if $side > 0
+    write model_servo_op_p50.raw v(cs2p) v(cs2n) i(vsp) i(vsn)
+    noise v(hp,hn) vfc dec 10 0.04 5k
+    setplot previous
+    write model_servo_gm2_noise_p50.raw onoise_spectrum inoise_spectrum
+  else
+    write model_servo_op_m50.raw v(cs2p) v(cs2n) i(vsp) i(vsn)
+    noise v(hp,hn) vfc dec 10 0.04 5k
+    setplot previous
+    write model_servo_gm2_noise_m50.raw onoise_spectrum inoise_spectrum
+  end
+end
 .endc

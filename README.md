@@ -49,7 +49,7 @@ Other targets:
 |---|---|
 | `make trim` | the tester trim at typical (trim/sar.py): five chopped-channel runs, one per bit, written to trim/typical_code.spice with the record trim/sar_tt.txt |
 | `make trim-sweep` | the .ac sweep of all 32 codes at typical, the cross-check of the tester trim (trim/sweep_tt.txt) |
-| `make model-records` | the model's long records (model/records/) |
+| `make model-records` | the model's long records (model/records/); refused while tracked files under ip/, model/, benches/, signoff/, layout/, tools/ or trim/ have uncommitted changes, since each record names its commit |
 | `make layout`, `make extract` | the core's GDS (build/gds/) and its merged extracted netlist (build/extracted/) |
 | `make deps` | the pinned Python packages (requirements.txt: numpy, scipy, pytest, matplotlib, klayout) |
 

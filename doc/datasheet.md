@@ -80,15 +80,25 @@ self-checking Icarus testbench and a reset test (rtl/tb/).
 The gain is trimmed once at test, at typical conditions, by a successive-approximation search on the running
 channel (trim/sar.py, `make trim`):
 
-1. Power the macro, give IBIAS 1 µA and CLK8K 8 kHz, release RST_N with chopping and the servo on, and hold C_S
-   at its settled voltage (0 V for no electrode offset).
+1. Power the macro, give IBIAS 1 µA and CLK8K 8 kHz, release RST_N with chopping on and the servo off
+   (SERVO_EN = 0), and preset C_S to 0 V (no electrode offset) from the tester. With SERVO_EN = 0, SEN is low and
+   servo_gm2's outputs are cut, so C_S is held: an output offset of servo_gm2 cannot move C_S, and the output
+   cannot relax during the measurement. (With the servo running from a preset C_S, a real die's servo_gm2 offset
+   makes the output drift; a drift of slope k over the window T adds about kT/π to the 40 Hz amplitude, and
+   9.6 mV/s reads as −0.67 % of gain.)
 2. Drive a 1 mV peak, 40 Hz differential tone into INP and INN through 10 kΩ per side.
 3. For each bit from TRIM4 down to TRIM0, set that bit on top of the bits kept so far, wait 2 ms, and measure the
-   gain as the 40 Hz component of OUTP − OUTN over one whole period divided by that of the input (a DFT). Keep the
-   bit if the gain is at or below 10.
+   gain over one whole 40 Hz period: remove from OUTP − OUTN and from the input the straight line that best fits
+   each over the period together with the 40 Hz tone (fitted on the mean over each chopping period, which the
+   chopping ripple cannot bias), then take the 40 Hz component of the output over that of the input (a DFT;
+   model/measure.py tone_gain_detrended, the figure gain_detrended of benches/post.py channel). What drift is left
+   with C_S held (its own leakage, the core settling) therefore does not read as gain either. Keep the bit if the
+   gain is at or below 10.
 4. The search ends with two neighbouring codes measured on the way: the highest code kept (gain at or below 10)
    and the one above it. Program the one whose gain lies nearer to 10. Its error is then at most half a step.
 
+In use the servo runs, and its 0.5 Hz high-pass takes about 0.016 % more from the real part of the 40 Hz gain
+than the held servo of the trim (doc/model.md), small next to the half step of about 0.2 % that the code leaves.
 The code found at typical is written to trim/typical_code.spice, which every channel bench reads. The record of
 each step is trim/sar_tt.txt. The model runs the same search (model/trim.py) on the .ac gain of every code of each
 mismatch sample (row model_trim).

@@ -87,6 +87,14 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   The same comb went into benches/modes.sp (its own sources) and inc/harness_ramp.sp (startup) afterwards, whose
   records had shown no missed toggle: `signoff sim` at tt then read modes_step 32.7 µV, modes_spike 37.5 µV (6.8 min)
   and startup 69.0 µs, against 32.7 µV, 38.1 µV and 68.8 µs at tt in the CI run of c171d08.
+  The comb makes the miss unlikely; it does not show that it did not happen. Every figure of a chopped transient
+  (benches/post.py channel, offset, linearity, cmrr_chop, servo_chop, modes, startup, and the model bench's
+  transistor channel) now counts the clock over its own read window (model/measure.py clock_check, review R31):
+  each 125 µs beat must hold exactly one SRF rise and one P1 edge within ±2 µs, none may lie between beats (a
+  beat cut by an end of the window may hold fewer), and P1 stays parked while CHOP_EN is low (modes). A missing or
+  doubled toggle or pulse refuses the record, so the row fails instead of reading 120 µV. `signoff sim` of offset
+  at tt (20 samples, schematic leaves, working tree) passed the check on every sample (16 beats each, at most
+  4.14 µV), and of startup at tt (8 beats from 40 µs, 67.6 µs).
 - **CI took 61.5 min with that comb** (clean clone of 912a803: spec group 48.1 min, faults 12.3 min), over the
   60-minute bound; the chopped transients had slowed by up to about 40 % (cmrr_chop from about 17 to 24 min a
   sample). Two cuts, with the same results:
@@ -133,7 +141,43 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
      its output; above ~17 mV of electrode offset the voltage-feedback devices would have to source current during the
      lag, and Gm2 would need to reverse within ~0.5 µs. Even chopped, Gm2's noise near 4 kHz reads 35 / 31 / 41 nV/√Hz
      at the input with this Gm2. Not built.
-  The row stands unmet in signoff/pending with its figure.
+  4. Quiet sizing of the same topology (reviewed as S8–S15). A per-device .noise breakdown at Vc = 0 put the 10/1 µm
+     follower M1 first (27.6 pA a side each), then the 1/4 µm Y sources (4 × 6.7 pA) and X returns (4 × 3.5 pA).
+     The Y source and X return became one long device each over res_high_po (100/20 µm over ~260 kΩ, 50/20 µm over
+     ~0.8 MΩ), with references of the same devices, whose noise is common to both halves. M1 could not take the
+     10,000–20,000 µm² planned: the follower loop's gain grows ~50× with the class-AB current and crosses over near
+     1 MHz at full current, and any M1 above a few hundred µm² put a pole at X there (8 × 100/20 µm: −140° at
+     Vc = 0.4 V, tt). A long level shift MF (4/20 µm), 39 pF at Y with 15 kΩ in series and M1 = 4 × 25/16 µm
+     (1,600 µm², W/L 6) keep pm_gm2 at 59 / 62 / 69°. W/L 6 rather than 400 is needed because a wide M1 sits ~0.1 V
+     higher at X, and at fast the push side's M1 then fell into triode at Vc = 0.4 V, which turned the pins'
+     common-mode noise into output current (1.2 pA per pA of common-mode current against 0.1 before). Result
+     (bench servo_noise, schematic servo at the extracted channel's levels): 39.8 / 34.2 / 46.4 nV/√Hz at Vc = 0,
+     and 426 / 384 nV/√Hz at +-50 mV (tt / slow). At full current the output units' flicker sets it (10 pA a unit at
+     2.8 µA), and the push units have only ~0.17 V at slow (S9), so they cannot be degenerated. The rows servo_noise,
+     servo_noise_offset and servo_gout stand in signoff/pending.
+- **servo_gm1's input noise was ~2.5 µV/√Hz at 10 Hz** (2.50 / 2.39 / 2.64 at tt / slow / fast; scratch .noise of its
+  output current into a DC-held C_S over its Gm), about 12 nV/√Hz at the channel input through T/(1+T). The 10/2 µm
+  input pair gave 1.5 µV a device, the 1/4 µm tops 0.77 and the sinks 0.55 (a side). Fix: input devices 100/20 µm
+  (W/L kept, so Gm1 and the levels hold), tops, sinks and the PMOS reference 5/20 µm units (W/L of the old unit);
+  the tails stay small because R1 makes their noise common to both sides. The top and cascode have only 0.23 V at
+  slow, so the tops take area, not degeneration. 0.43 / 0.43 / 0.44 µV/√Hz.
+- **pm_gm1_cmfb fell from 88° to 58° with the large sinks.** Cause: their gates load CG with ~2.2 pF, and the sink
+  diode at 25 nA put a pole near 40 kHz against the 22 kHz crossover at 5 pF a pin. Fix: the diode is two units at
+  50 nA (mirror 2:2 instead of 1:2), which keeps the loop gain: 72.9 / 76.5 / 72.6° (loop_g1cm, with the new Gm2).
+- **With SEN low the pins' common mode fell ~0.5 V in 1 s** (bench servo_hold_cm: 483 / 487 / 576 mV, the lower pin
+  down to 0.41 V at fast), because SEN cut the sinks, the cascodes and the CMFB together. Fix: a keeper that stays
+  on, two ~3.5 nA PMOS sources from their own reference and two NMOS sinks mirrored from the CMFB comparator:
+  0.20 / 0.31 / 0.25 mV over 1 s (tt / slow / fast).
+- **The first keeper leaked 0.6 nA into C_S at slow** (servo_hold 100.2 µV per 100 ms against 100). Its PMOS sources
+  were long, narrow stacks from PB, strongly inverted at ~7 nA (Vdsat ~0.2 V), and at slow the higher pin leaves them
+  0.14 V. Fix: wide 5/20 µm sources in weak inversion from their own diode fed by ~3.5 nA, and stacked NMOS sinks:
+  the differential current at Vc = 0.4 V is 43 / 56 / 40 pA, worst over 20 mismatch samples 95 pA (tt).
+- nfet 0.42/20 µm did not converge at ss (BSIM parameter out of range); the keeper reference uses 1/20 µm units.
+- **servo_hold_cm read 45 mV at slow** from the preset, not the hold: the bench presets the higher pin at 1.3 V, and
+  the keeper takes it to its own level (1.48 V at slow) within ~3 ms. The figure is read from 10 ms on.
+- **The start-up time rose from 82 / 87 / 75 µs to 336 / 384 / 289 µs** (tt / slow / fast, still within 500 µs)
+  with the quiet servo. The pins start at 0 V, and the larger gates on them (M1, servo_gm1's keeper and CMFB) take
+  longer to charge from servo_gm1's common-mode current (review S13).
 
 ## srf_buf / srf_sw
 

@@ -21,8 +21,8 @@ The decks are in benches/model/. Each is included after `$SIGNOFF_HEADER` and `$
 |---|---|---|
 | clkgen.sp | clkgen from the bias block, loaded by the three choppers and both srf_sw; 0.8 ms at a 10 ns step | clock rate, SRF width t_h, duty error |
 | core.sp | the static channel of inc/core_loads.sp (choppers held in phase 1, trim_tap at the typical code, buffers, demodulator, srf_sw, 10 pF), servo absent | core gain at every tap, buffer gain, input capacitance, −3 dB bandwidth, R_T, DC transfer, noise floor, output noise |
-| servo.sp | servo_gm1 with its pins joined by a source, and servo_gm2 behind the held feedback chopper, each fed by a bias block at the levels found by core.sp | Gm1, Gm2, their DC curves, Gm1's input noise, Gm2's output noise |
-| channel.sp | the whole channel, chopping on, C_S preset, 1 mV at 40 Hz through 10 kΩ; 27 ms, outputs and sources saved | transistor gain over one 40 Hz period after 2 ms |
+| servo.sp | servo_gm1 with its pins joined by a source, and servo_gm2 behind the held feedback chopper, each fed by a bias block at the levels found by core.sp; then servo_gm2 at the Vc that cancels ±50 mV of electrode offset, found in the deck by a secant search on operating points for the current per side G₀ · 50 mV / R_T (passed from the core deck as i2_50) | Gm1, Gm2, their DC curves, Gm1's input noise, Gm2's output noise; at ±50 mV: V_c, Gm2's small-signal gain and its output noise |
+| channel.sp | the whole channel, chopping on, C_S preset, 1 mV at 40 Hz through 10 kΩ; 27 ms, outputs, sources, SRF and P1 saved | transistor gain over one 40 Hz period after 2 ms, refused when an SRF pulse or a P1 toggle in that period is missing or doubled (model/measure.py clock_check) |
 
 The DC transfer comes from a 1 V/s ramp of the input from −100 to +100 mV in a transient, because every DC
 point of the static channel needs gmin stepping (about 3 s each). The ramp runs with Gear integration, since the
@@ -79,6 +79,17 @@ The bench compares the real part of G with the transistors' signed gain, which i
   - servo_gm1's input noise times |T| over G₀. Below the corner the loop passes it to the output while the
     signal gain falls.
 
+  Input-referred densities rise without bound below the corner, where the signal gain falls, so they do not
+  integrate to what the output shows. The output-referred form (channel.noise_out) shapes each source as it
+  reaches OUTP−OUTN: the core's folded floor through the channel's high-pass, G₀/(1 + T); servo_gm2's current
+  through R_T/(1 + T); servo_gm1's input noise through T/(1 + T). channel.noise_band integrates the chosen sources
+  of that form over a band (in log f, 2000 points) and divides by |G(40 Hz)|, which gives the in-band noise in
+  µV rms referred to the input as a tone at 40 Hz would be. A band outside the frequencies at which the servo's
+  noise was simulated (0.04 Hz to 5 kHz) is refused. The model bench prints noise_band (0.5–150 Hz, all sources),
+  noise_band_eeg (0.5–100 Hz), noise_band_gm1 and noise_band_gm2 (each alone, 0.5–150 Hz), at no electrode
+  offset and, with the suffixes _p50 and _m50, at ±50 mV, where T and servo_gm2's noise are taken at the Vc that
+  the servo deck solves for that offset (R_T and the core are taken at zero offset).
+
 ## Agreement with the transistors
 
 Bench `model` at each corner (`signoff sim` with `--corner`, on the working tree of commit 4b26b45), the core
@@ -115,7 +126,11 @@ and fast, `signoff sim` runs of loop_servo on the servo_gm2 of commit 36dc01a), 
 
 `make model-records` runs bench `model_blocks` at tt, slow and fast and then
 `python3 -m model.records`, which writes model/records/ and the two datasheet plots. Each record names its
-parameter runs and the commit they were made on, and the figures below come from those runs.
+parameter runs and the commit they were made on, and the figures below come from those runs. The generator
+refuses to run (exit 1, before any simulation: `make model-records` calls `python3 -m model.records
+--check-tree` first) while `git status` shows uncommitted changes to tracked files under ip/, model/, benches/,
+signoff/, layout/, tools/ or trim/ (model/records/ itself excepted), so that the commit it names is the tree it
+ran on. The records below were written before that rule and name "commit 36dc01a with local changes".
 
 Linearity (model/records/linearity.txt). The gain change from 1 to 20 mV, read as DC levels like the
 linearity row, is 0.021 %, 0.005 % and 0.073 % (tt, slow, fast), far inside the 2 % of the specification. The
@@ -132,7 +147,9 @@ Acquisition (model/records/acquisition.txt):
 
 Both polarities give the same times. Most of it is slewing at Gm1's limit of 51 to 62 nA into 1 µF.
 
-Noise (model/records/spectrum.txt, doc/noise_spectrum.png). The chopped floor with the folding estimate is
+Noise (model/records/spectrum.txt, doc/noise_spectrum.png). The record's density columns are input-referred,
+and a last column, out_over_g40, is the output-referred total over |G(40 Hz)|; its summary adds noise_band over
+0.5–150 and 0.5–100 Hz (both written after the records below were made). The chopped floor with the folding estimate is
 37.0, 37.4 and 37.9 nV/√Hz. In the band, servo_gm2 dominates with about 400 nV/√Hz at 10 Hz and 3.1 µV rms
 from 0.5 to 150 Hz at every corner, which is the open servo_noise row. servo_gm1 rises above it below about
 0.3 Hz.
