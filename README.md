@@ -85,6 +85,13 @@ schematic.
 - gim_ctrl: 0 failures and 0 unknown outputs in Icarus, 0 routing and antenna violations, worst slack 0.944 ns at
   slow and 0.296 ns at fast with a 5 % derate.
 
+The servo was made quiet after that run (doc/design_review.rst, S8–S15 and R25–R32). `signoff sim` runs of commit
+6548ca7 at tt / slow / fast (extracted core, other blocks schematic) give servo_noise 39.8 / 34.2 / 46.4 nV/√Hz
+(400 before, still above its 10), an in-band noise of 0.56–0.58 µV rms over 0.5–150 Hz (model, noise_band ≤ 0.6),
+servo_hold_cm 0.2–0.3 mV over 1 s with SEN low, servo_reenable 0.54–0.59 mV, pm_gm2 59–69°, servo_range
+9.938 / 10.160 / 9.879 and startup 336 / 384 / 289 µs. The rows left open by it (servo_noise_offset, servo_gout,
+modes_spike at slow, the modes bench at fast) stand in signoff/pending with their reasons.
+
 `make trim` ran at typical on the tree of commit 8f7e456 (trim_tap's select delay arrived during the run; at a
 fixed code it moves no level): five chopped-channel runs of 9.1–10.0 min each, 47.3 min in
 all, ending at code 16 (gain 10.0131, 0.131 %; its neighbour 15 gave 9.9727). trim/sar_tt.txt holds every step.

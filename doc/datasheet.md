@@ -29,6 +29,25 @@ The supply is 1.62 to 1.98 V and the temperature range 0 to 70 °C. The input co
   the capacitor voltage Vc into a class-AB current that the feedback chopper steers into the RL1 ends, so the
   output is pulled back towards zero. The unity-gain frequency of this loop is the high-pass corner.
 
+## Noise
+
+The white floor is set by the core and is chopped out of the band. Below a few hundred hertz the servo adds its
+own noise, because servo_gm2's current reaches the core unchopped through the feedback chopper and servo_gm1's
+input noise passes the servo loop below its corner.
+
+| figure | value | source |
+|---|---|---|
+| input noise floor, mean over 3–5 kHz | 31.8 nV/√Hz (tt), 31.2 to 33.8 over the corners | extracted core, .noise with the choppers held (row noise, CI run of dd516cc) |
+| in-band noise, 0.5–150 Hz (ECG) | 0.56 µV rms (tt), 0.56 to 0.58 over the corners | model, output noise over the band divided by the 40 Hz gain (row noise_band, make model-records parameters on 6548ca7) |
+| in-band noise, 0.5–100 Hz (EEG) | 0.48 µV rms (tt), 0.48 to 0.49 over the corners | the same |
+| in-band noise at ±50 mV of electrode offset, 0.5–150 Hz | 3.2 µV rms (tt) | the same, servo_gm2 at the offset's current |
+| servo noise at 10 Hz, input-referred, Vc = 0 | 34 to 46 nV/√Hz | schematic servo (row servo_noise, missed) |
+| servo noise at 10 Hz at ±50 mV | 380 to 570 nV/√Hz | schematic servo (row servo_noise_offset, missed) |
+
+At zero offset the band noise is within 0.6 µV rms, with servo_gm2 giving 0.33 µV rms and servo_gm1 0.07 µV rms of
+it. With a full ±50 mV of electrode offset servo_gm2's output units carry 5.6 µA a side and their flicker noise
+sets the in-band figure, which is then about six times larger. The servo rows stand open in signoff/pending.
+
 ## Pins
 
 | pin | type | function |
@@ -182,7 +201,7 @@ The channel gain against frequency from the model at tt, with the servo's high-p
 
 The input-referred noise from the model at tt: the core's floor from .noise with the choppers held, times the
 estimated folding of the SRF hold, and the servo's share below 100 Hz (servo_gm2's noise dominates it, the open row
-servo_noise). ngspice has no periodic noise analysis, so the chopped floor is an estimate.
+servo_noise), with the output noise over the 40 Hz gain beside it (make model-records on 6548ca7). ngspice has no periodic noise analysis, so the chopped floor is an estimate.
 
 ![Channel record](channel_tone.png)
 

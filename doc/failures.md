@@ -179,6 +179,15 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   with the quiet servo. The pins start at 0 V, and the larger gates on them (M1, servo_gm1's keeper and CMFB) take
   longer to charge from servo_gm1's common-mode current (review S13).
 
+- **modes_spike rose to 328 µV at slow** (31.6 before) at the SERVO_EN re-enable, with the quiet servo_gm1. The same
+  run with the previous servo_gm1 and the new servo_gm2 read 28.6 µV, so the cause is in servo_gm1's enable. With
+  SEN low its cascodes cut the tops, F rose towards VDD, and at enable F stepped back through the 100/20 µm input
+  pair's Cgd onto OUTP/OUTN. A dump cascode that keeps F at its level with SEN low took it to 273 µV only. Open
+  (signoff/pending).
+- **modes stops at fast with "time reversal in Icarus Shim VPI"** at 1.530 ms, on a CLK8K edge, since the quiet
+  servo: ngspice backs up its analog step past an event that the d_cosim model of gim_ctrl has already taken. Open
+  (signoff/pending).
+
 ## srf_buf / srf_sw
 
 - An NMOS pair with a PMOS mirror load could not take a 1.25–1.4 V input at slow (PMOS Vsg 1.0–1.1 V); the buffer is a
