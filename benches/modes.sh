@@ -11,9 +11,7 @@ if ! ngspice -b "$root/benches/modes.sp" > modes.log 2>&1; then
     tail -n 20 modes.log >&2
     exit 1
 fi
-# ngspice carries on after some errors (a code model that cannot load its simulation, a singular step)
-if grep -qiE '^error|failed|interrupted' modes.log; then
-    grep -iE '^error|failed|interrupted' modes.log >&2
-    exit 1
-fi
+# ngspice carries on after some errors (a code model that cannot load its simulation, a singular step); the
+# Icarus shim's short time reversals are let through (benches/post.py, sim_log_errors)
+python3 "$root/benches/post.py" simlog modes.log
 python3 "$root/benches/post.py" modes

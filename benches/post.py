@@ -17,9 +17,9 @@ pulse or toggle refuses the record, so that a simulator step across clkgen's del
   offset      vos_uv: |mean(OUTP-OUTN)| over 8 whole chopping periods from 1 ms, divided by the gain of 10
   linearity   gain at +-1 mV and +-20 mV DC levels (each averaged over 4 whole chopping periods at the end of its
               window), gain_change_pct = 100 |G20/G1 - 1|
-  cmrr_chop   cmrr_db = 20 log10(10 * A_cm_in / A_out) at 50 Hz, one whole period from 2 ms, with A_out the 50 Hz bin
-              of the record with the common-mode tone less that of the same sample's record without it; floor_db,
-              the same ratio with the toneless record's bin alone (the drift and numerical floor)
+  cmrr_chop   cmrr_db = 20 log10(10 * A_cm_in / A_out) at 50 Hz, one whole period from 2 ms, C_S preset to the
+              sample's settled Vc; floor_db, the same ratio with the rms of the 100-300 Hz bins of that window;
+              drift_50hz_uv, the part of the 50 Hz bin that the output's linear drift makes; vc_drift_mv_s
   servo_chop  dv_mv: mean(OUTP-OUTN) with C_S at +10 mV minus the same with C_S at 0, 4 chopping periods from 1 ms
   clkgen      srf_width_us_min/max, srf_delay_ns_max (CLK8K rising edge to SRF), lead_ns_min (SRF rise to the first
               phase edge), gap_ns_min/max (non-overlap, both directions), edge_errors (missing or doubled SRF pulses
@@ -33,13 +33,14 @@ pulse or toggle refuses the record, so that a simulator step across clkgen's del
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model.measure import MeasureError, clock_check, edges as _edges, period_mean, read_raw, tone, \
-    tone_gain, tone_gain_detrended  # noqa: E402
+    tone_detrended, tone_gain, tone_gain_detrended  # noqa: E402
 
 GAIN = 10.0
 FCHOP = 4000.0
@@ -93,27 +94,32 @@ def linearity(d):
     return {"gain_1mv": g1, "gain_20mv": g20, "gain_change_pct": 100 * abs(g20 / g1 - 1), "clock_beats": beats}
 
 
-def cmrr_chop(d, d_floor):
-    """CMRR at 50 Hz from two records of one sample, with and without the common-mode tone, over one whole period
-    from 2 ms. Both carry the same slow drift of the output while the servo settles the sample's offset (C_S starts
-    at 0), which alone fills the 50 Hz bin; the tone's own part is the difference of the two bins (the DFT is
-    linear), and floor_db is the bin of the toneless record."""
-    beats = clock_check(d, 2e-3, 2e-3 + 1 / 50.0, "cmrr_chop") + \
-        clock_check(d_floor, 2e-3, 2e-3 + 1 / 50.0, "cmrr_chop floor record")
+CMRR_FLOOR_BINS = (2, 3, 4, 5, 6)   # harmonics of 50 Hz read over the same window for the floor
+
+
+def cmrr_chop(d):
+    """CMRR at 50 Hz over one whole period from 2 ms. The deck presets C_S to the sample's settled Vc, so the servo
+    does not drift through the window. floor_db is the same ratio with the rms of the 100-300 Hz bins of the same
+    window, where no tone is (a harmonic of the common-mode conversion would be second order in 50 mV): a cmrr_db near
+    floor_db is the record's own scatter. drift_50hz_uv is the part of the 50 Hz bin that a linear drift of the output
+    makes (the bin less its detrended value), and vc_drift_mv_s the slope of Vc over the window."""
+    t0, f = 2e-3, 50.0
+    beats = clock_check(d, t0, t0 + 1 / f, "cmrr_chop")
     t = d["time"].real
     vcm = 0.5 * (d["v(eps)"] + d["v(ens)"]).real
-    a_in = abs(tone(t, vcm, 50.0, 2e-3, 1))
+    a_in = abs(tone(t, vcm, f, t0, 1))
     if a_in < 1e-3:
         raise MeasureError("cmrr_chop: no common-mode tone at the input")
-    t_f = d_floor["time"].real
-    if abs(tone(t_f, 0.5 * (d_floor["v(eps)"] + d_floor["v(ens)"]).real, 50.0, 2e-3, 1)) > 1e-3 * a_in:
-        raise MeasureError("cmrr_chop: the floor record has a common-mode tone")
-    b_on = tone(t, _diff(d, "v(outp)", "v(outn)"), 50.0, 2e-3, 1)
-    b_off = tone(t_f, _diff(d_floor, "v(outp)", "v(outn)"), 50.0, 2e-3, 1)
-    a_tone = max(abs(b_on - b_off), 1e-12)
-    return {"cmrr_db": 20 * math.log10(GAIN * a_in / a_tone), "vout_50hz_uv": 1e6 * a_tone,
-            "floor_db": 20 * math.log10(GAIN * a_in / max(abs(b_off), 1e-12)), "floor_50hz_uv": 1e6 * abs(b_off),
-            "cmrr_single_db": 20 * math.log10(GAIN * a_in / max(abs(b_on), 1e-12)), "clock_beats": beats}
+    vo = _diff(d, "v(outp)", "v(outn)")
+    if not np.ptp(vo) > 0:
+        raise MeasureError("cmrr_chop: OUTP - OUTN is constant over the record")
+    b = tone(t, vo, f, t0, 1)
+    drift = b - tone_detrended(t, vo, f, t0, 1, ripple_period=1 / FCHOP)
+    floor = math.sqrt(np.mean([abs(tone(t, vo, k * f, t0, k)) ** 2 for k in CMRR_FLOOR_BINS]))
+    vc_start, vc_end = np.interp([t0, t0 + 1 / f], t, _diff(d, "v(csp)", "v(csn)"))
+    return {"cmrr_db": 20 * math.log10(GAIN * a_in / max(abs(b), 1e-12)), "vout_50hz_uv": 1e6 * abs(b),
+            "floor_db": 20 * math.log10(GAIN * a_in / max(floor, 1e-12)), "floor_uv": 1e6 * floor,
+            "drift_50hz_uv": 1e6 * abs(drift), "vc_drift_mv_s": 1e3 * (vc_end - vc_start) * f, "clock_beats": beats}
 
 
 def servo_chop(d0, d1):
@@ -463,16 +469,45 @@ def servo_reenable(records):
     return f
 
 
+# SIMULATOR LOG OF A CO-SIMULATED DECK
+# d_cosim prints "time reversal (A->B)" when ngspice rejects a step after the input bridge has passed an edge to
+# Icarus and backs up to B < A. Icarus cannot go back. A backup shorter than the input bridge's delay stays after the
+# analog crossing that made the event (A less the delay), so the re-solved step gives the edge that Icarus already
+# holds. A longer one is an error, as is every other error line.
+BRIDGE_IN_DELAY = 0.3e-9
+LOG_ERROR = re.compile(r"^error|failed|interrupted", re.I | re.M)
+LOG_REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$")
+
+
+def sim_log_errors(text, reversal_max=BRIDGE_IN_DELAY):
+    """Error lines of an ngspice log, less the shim's time reversals of at most reversal_max."""
+    errors = []
+    for line in text.splitlines():
+        if not LOG_ERROR.search(line):
+            continue
+        m = LOG_REVERSAL.match(line)
+        if m and 0 <= float(m.group(1)) - float(m.group(2)) <= reversal_max:
+            continue
+        errors.append(line)
+    return errors
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "simlog":
+        with open(argv[2]) as f:
+            errors = sim_log_errors(f.read())
+        for line in errors:
+            print(line, file=sys.stderr)
+        return 1 if errors else 0
     if len(argv) != 2:
-        print("usage: post.py BENCH", file=sys.stderr)
+        print("usage: post.py BENCH | post.py simlog LOG", file=sys.stderr)
         return 2
     bench = argv[1]
     try:
         if bench == "servo_chop":
             f = servo_chop(_rec(bench, "servo_chop0.raw"), _rec(bench, "servo_chop1.raw"))
         elif bench == "cmrr_chop":
-            f = cmrr_chop(_rec(bench), _rec(bench, "cmrr_chop_floor.raw"))
+            f = cmrr_chop(_rec(bench))
         elif bench == "servo_hold":
             f = servo_hold({name: _rec(bench, f"servo_hold_{name}.raw") for name in HOLD_PRESETS})
         elif bench == "servo_hold_cm":

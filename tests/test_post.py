@@ -106,30 +106,56 @@ def test_servo_chop_difference_and_order():
     assert abs(post.servo_chop(b, a)["dv_mv"] - 10.0) < 1e-6
 
 
-def cmrr_record(cm_peak, out_peak, drift=0.0):
-    t = np.linspace(0, 22.01e-3, 44021)
+def cmrr_record(cm_peak, out_peak, drift=0.0, vc_slope=0.0, t_end=22.01e-3, out_150hz=0.0):
+    """The output tone is in sine phase from the window's start at 2 ms: its bin is -j out_peak there, and a drift
+    k adds +j k T / pi (T = 20 ms), so the two add or cancel with the drift's sign."""
+    t = np.linspace(0, t_end, int(round(t_end / 0.5e-6)) + 1)
     vcm = cm_peak * np.sin(2 * np.pi * 50 * t)
-    vo = out_peak * np.sin(2 * np.pi * 50 * t) + 1e-3 * np.sign(np.sin(2 * np.pi * 4000 * t)) + drift * t
+    vo = out_peak * np.sin(2 * np.pi * 50 * (t - 2e-3)) + 1e-3 * np.sign(np.sin(2 * np.pi * 4000 * t)) + drift * t \
+        + out_150hz * np.cos(2 * np.pi * 150 * t)
+    vc = -0.01 + vc_slope * t
     return {"time": t, "v(eps)": 0.7 + vcm, "v(ens)": 0.7 + vcm, "v(outp)": 1.1 + vo / 2, "v(outn)": 1.1 - vo / 2,
-            **clock(t)}
+            "v(csp)": 1.3 + vc / 2, "v(csn)": 1.3 - vc / 2, **clock(t)}
 
 
-def test_cmrr_chop_known_ratio_and_floor():
-    f = post.cmrr_chop(cmrr_record(0.05, 5e-6), cmrr_record(0.0, 0.5e-6))
-    # the tone's part is 5 uV - 0.5 uV in phase: 10 x 50 mV / 4.5 uV
-    assert abs(f["cmrr_db"] - 20 * np.log10(0.5 / 4.5e-6)) < 0.05
-    assert abs(f["floor_db"] - 120.0) < 0.05        # 10 x 50 mV / 0.5 uV
+def test_cmrr_chop_known_ratio():
+    f = post.cmrr_chop(cmrr_record(0.05, 5e-6))
+    assert abs(f["cmrr_db"] - 100.0) < 0.05                 # 10 x 50 mV / 5 uV
+    assert abs(f["vout_50hz_uv"] - 5.0) < 0.01
+    assert f["floor_uv"] < 0.01 and f["drift_50hz_uv"] < 0.01 and abs(f["vc_drift_mv_s"]) < 1e-6
+    assert abs(post.cmrr_chop(cmrr_record(0.05, 10e-6))["cmrr_db"] - 94.0) < 0.05
+
+
+def test_cmrr_chop_floor_from_the_bins_without_a_tone():
+    f = post.cmrr_chop(cmrr_record(0.05, 5e-6, out_150hz=3e-6))
+    assert abs(f["cmrr_db"] - 100.0) < 0.05                 # the 150 Hz line leaves the 50 Hz bin alone
+    assert abs(f["floor_uv"] - 3.0 / np.sqrt(5)) < 0.01      # rms of the 100, 150, 200, 250 and 300 Hz bins
+    assert abs(f["floor_db"] - 20 * np.log10(0.5 * np.sqrt(5) / 3e-6)) < 0.05
+
+
+def test_cmrr_chop_drift_share_and_its_sign():
+    k = 2e-6 * np.pi / 0.02                                  # adds 2 uV to the 50 Hz bin
+    rising = post.cmrr_chop(cmrr_record(0.05, 5e-6, drift=k, vc_slope=3e-3))
+    falling = post.cmrr_chop(cmrr_record(0.05, 5e-6, drift=-k, vc_slope=-3e-3))
+    assert abs(rising["vout_50hz_uv"] - 3.0) < 0.03          # |5 - 2| uV
+    assert abs(falling["vout_50hz_uv"] - 7.0) < 0.03         # 5 + 2 uV
+    assert abs(rising["cmrr_db"] - 20 * np.log10(0.5 / 3e-6)) < 0.1
+    for f in (rising, falling):
+        assert abs(f["drift_50hz_uv"] - 2.0) < 0.02
+    assert abs(rising["vc_drift_mv_s"] - 3.0) < 1e-6 and abs(falling["vc_drift_mv_s"] + 3.0) < 1e-6
+
+
+def test_cmrr_chop_refusals():
     with pytest.raises(MeasureError):
-        post.cmrr_chop(cmrr_record(0.0, 5e-6), cmrr_record(0.0, 0.5e-6))      # no tone
+        post.cmrr_chop(cmrr_record(0.0, 5e-6))                           # no common-mode tone
     with pytest.raises(MeasureError):
-        post.cmrr_chop(cmrr_record(0.05, 5e-6), cmrr_record(0.05, 0.5e-6))    # records swapped or both toned
-
-
-def test_cmrr_chop_removes_the_common_drift():
-    # a 20 mV/s drift in both records fills the 50 Hz bin with ~100 uV; the tone's 5 uV must still read 100 dB
-    f = post.cmrr_chop(cmrr_record(0.05, 5e-6, drift=0.02), cmrr_record(0.0, 0.0, drift=0.02))
-    assert abs(f["cmrr_db"] - 100.0) < 0.05
-    assert f["floor_db"] < 80 and f["cmrr_single_db"] < 80
+        post.cmrr_chop(cmrr_record(0.05, 5e-6, t_end=21.5e-3))           # window cut short
+    d = cmrr_record(0.05, 5e-6)
+    with pytest.raises(MeasureError):
+        post.cmrr_chop(dict(d, **{"v(outn)": d["v(outp)"]}))             # no differential output at all
+    del d["v(csp)"]
+    with pytest.raises(KeyError):
+        post.cmrr_chop(d)                                                # the deck wrote no C_S pins
 
 
 def startup_record(diff=0.0, clock_on=True):
@@ -209,16 +235,14 @@ def _figures_with_clock(**kw):
         "channel": lambda: post.channel(_with_clock(channel_record(10.0), **kw)),
         "offset": lambda: post.offset(_with_clock(off, **early)),
         "linearity": lambda: post.linearity(_with_clock(lin, **kw)),
-        "cmrr_chop": lambda: post.cmrr_chop(_with_clock(cmrr_record(0.05, 5e-6), **kw), cmrr_record(0.0, 0.5e-6)),
-        "cmrr_chop_floor": lambda: post.cmrr_chop(cmrr_record(0.05, 5e-6), _with_clock(cmrr_record(0.0, 0.5e-6), **kw)),
+        "cmrr_chop": lambda: post.cmrr_chop(_with_clock(cmrr_record(0.05, 5e-6), **kw)),
         "servo_chop": lambda: post.servo_chop(dict(sc, **good), _with_clock(sc, **early)),
         "startup": lambda: post.startup(dict(startup_record(), **clock(startup_record()["time"], first=50e-6,
                                                                          **start))),
     }
 
 
-@pytest.mark.parametrize("name", ["channel", "offset", "linearity", "cmrr_chop", "cmrr_chop_floor", "servo_chop",
-                                  "startup"])
+@pytest.mark.parametrize("name", ["channel", "offset", "linearity", "cmrr_chop", "servo_chop", "startup"])
 def test_clock_check_on_every_chopped_figure(name):
     f = _figures_with_clock()[name]()
     assert f["clock_beats"] > 0

@@ -193,3 +193,32 @@ def test_modes_clock_check(clean):
     doubled = dict(d, **{"v(x1.srf)": np.where((t > b + 60e-6) & (t < b + 65e-6), VDD, srf)})
     with pytest.raises(MeasureError, match="SRF"):
         post.modes(doubled)
+
+
+# SIMULATOR LOG
+REVERSAL = "Error: time reversal ({:.12g}->{:.12g}) in Icarus Shim VPI!"
+
+
+def test_sim_log_lets_short_reversals_through():
+    log = "\n".join(["Circuit: modes", REVERSAL.format(1.530013152e-3, 1.53001287e-3),
+                     REVERSAL.format(1.530013152e-3, 1.530013108e-3), "Note: Simulation executed"])
+    assert post.sim_log_errors(log) == []
+
+
+def test_sim_log_keeps_long_reversals_and_other_errors():
+    long_back = REVERSAL.format(1.530013152e-3, 1.530012552e-3)        # 0.6 ns, twice the bridge delay
+    forward = REVERSAL.format(1.53001287e-3, 1.530013152e-3)           # not a reversal at all
+    garbled = "Error: time reversal (0.00153->x) in Icarus Shim VPI!"
+    other = "Error: cannot load simulation gim_ctrl.vvp"
+    log = "\n".join([long_back, forward, garbled, other, "doAnalyses: TRAN:  Timestep too small; tran failed"])
+    assert post.sim_log_errors(log) == log.splitlines()
+
+
+def test_sim_log_command_fails_on_errors_and_missing_log(tmp_path):
+    good, bad = tmp_path / "good.log", tmp_path / "bad.log"
+    good.write_text(REVERSAL.format(1e-3, 1e-3 - 0.1e-9) + "\n")
+    bad.write_text("simulation interrupted\n")
+    assert post.main(["post.py", "simlog", str(good)]) == 0
+    assert post.main(["post.py", "simlog", str(bad)]) == 1
+    with pytest.raises(FileNotFoundError):
+        post.main(["post.py", "simlog", str(tmp_path / "none.log")])

@@ -1,7 +1,9 @@
+import importlib.util
 import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from model.trim import TrimError, error_pct, sar
@@ -120,3 +122,68 @@ def test_tester_reads_one_gain_line():
                  "gain_detrended = ten\n"]:
         with pytest.raises(ValueError):
             tester.gain_from_output(text)
+
+
+def _load(rel, name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, rel))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# TESTER CHECK
+
+tester_check = _load("trim/tester_check.py", "tester_check")
+tester_record = _load("trim/tester_record.py", "tester_record")
+
+
+def chopped_record(gain, offset=0.0, t_end=0.028, n=40001):
+    t = np.linspace(0, t_end, n)
+    since = t - 30e-6
+    phase = np.mod(since, 125e-6)
+    srf = (since >= 5e-9) & (phase >= 5e-9) & (phase < 12.5e-6)
+    toggles = np.where(since >= 0.2e-6, np.floor((since - 0.2e-6) / 125e-6) + 1, 0)
+    vin = 1e-3 * np.sin(2 * np.pi * 40 * t)
+    vout = offset + gain * vin
+    return {"time": t, "v(eps)": 0.7 + vin / 2, "v(ens)": 0.7 - vin / 2, "v(outp)": 1.1 + vout / 2,
+            "v(outn)": 1.1 - vout / 2, "i(vdd)": -30e-6 + 0 * t, "v(x1.srf)": np.where(srf, 1.8, 0.0),
+            "v(x1.p1)": np.where(toggles % 2 == 0, 1.8, 0.0)}
+
+
+LOG = "No. of Data Rows : 1\nac_op_offset = 0.00665662\nac_gain = 10.0112\nReset re-loads circuit\n"
+
+
+def test_tester_check_known_difference_and_offsets():
+    f = tester_check.figures(LOG, chopped_record(10.0212, offset=6.65662e-3))
+    assert f["gain_ac"] == pytest.approx(10.0112)
+    assert f["gain_tester"] == pytest.approx(10.0212, abs=1e-4)
+    assert f["gain_diff_pct"] == pytest.approx(0.0999, abs=0.001)
+    assert f["offset_ac_mv"] == pytest.approx(6.65662)
+    assert f["offset_tran_mv"] == pytest.approx(6.65662)
+
+
+@pytest.mark.parametrize("text", [
+    "", LOG.replace("ac_gain", "gain"), LOG + "ac_gain = 10.0\n", LOG.replace("10.0112", "1O.0112"),
+    LOG.replace("10.0112", "nan"), LOG.replace("10.0112", "-10.0112"), LOG.replace("ac_op_offset", "offset")])
+def test_tester_check_refuses_broken_logs(text):
+    with pytest.raises(ValueError):
+        tester_check.read_log(text)
+
+
+def test_tester_check_post_without_a_record_prints_nothing(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "trim", "tester_check.py")], capture_output=True,
+                       text=True, env=env, cwd=ROOT)
+    assert p.returncode != 0 and "gain_diff_pct" not in p.stdout
+
+
+def test_tester_record_marks_a_miss():
+    row = {"gain_ac": 10.0, "gain_tester": 10.02, "gain_diff_pct": 0.2, "offset_ac_mv": 1.0, "offset_tran_mv": 1.0,
+           "clock_beats": 200}
+    lines = tester_record.lines_of([(1, 1, row)], "python3 trim/tester_record.py", "abc1234", [], 20.0)
+    assert lines[-3].endswith("MISS")
+    assert "0 of 1 samples" in lines[-2]
+    assert tester_record.read_seed("* run at tt\n.option seed=7 \n") == 7
+    with pytest.raises(ValueError):
+        tester_record.read_seed("* no seed\n")

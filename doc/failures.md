@@ -180,13 +180,31 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   longer to charge from servo_gm1's common-mode current (review S13).
 
 - **modes_spike rose to 328 µV at slow** (31.6 before) at the SERVO_EN re-enable, with the quiet servo_gm1. The same
-  run with the previous servo_gm1 and the new servo_gm2 read 28.6 µV, so the cause is in servo_gm1's enable. With
-  SEN low its cascodes cut the tops, F rose towards VDD, and at enable F stepped back through the 100/20 µm input
-  pair's Cgd onto OUTP/OUTN. A dump cascode that keeps F at its level with SEN low took it to 273 µV only. Open
-  (signoff/pending).
-- **modes stops at fast with "time reversal in Icarus Shim VPI"** at 1.530 ms, on a CLK8K edge, since the quiet
-  servo: ngspice backs up its analog step past an event that the d_cosim model of gim_ctrl has already taken. Open
-  (signoff/pending).
+  run with the previous servo_gm1 and the new servo_gm2 read 28.6 µV, so the cause is in servo_gm1's enable. Attempts:
+  1. With SEN low the cascodes cut the tops and F rose towards VDD; a dump cascode to ground now keeps F near its
+     level with SEN low. 273 µV.
+  2. A static channel with the SRF switches pulsed as in the chopped channel (a scratch deck, 10 mV at the input, the
+     servo enabled 0.25 µs into a hold, schematic blocks with the extracted core, slow) showed the mechanism: the held
+     outputs rose 4.7 mV within the hold, because the 100/20 µm pair's sources moved 19 mV and their ~11 pF of Cgs
+     carried the held nodes with them. With 100 mV at its input servo_gm1 is steered past its range, and one side of
+     the pair asks 0.5 µA from a 0.3 µA top. With SEN high that side draws the rest back from its pin through the
+     cascode, which then conducts in reverse, and with SEN low the dump to ground could not give it. So the pair's
+     currents, and its source level, changed at every enable. The dump now ends at DM, a node held at the pins' level
+     by two diodes that copy the CMFB's followers, so the starved side draws from DM as it does from its pin: the
+     kick fell to 2.9 mV in the scratch deck, and spike_uv reads 69.7 / 107 / 55.0 µV at tt / slow / fast (signoff sim
+     of the working tree, with the fast-corner fix below). What is left follows the pins' common mode, which still moves by 10–40 mV at enable (the
+     keeper holds it 20–40 mV above the CMFB's level, and the tops reach the pins some 20 µs before the sinks do), and
+     the starved side's source level follows that through the reversed cascode. The next step is a servo_gm1 whose
+     tops exceed the pair's largest current (about 0.55 µA a side against 0.5), so that no side starves and the pair's
+     sources no longer depend on the pins, with the sinks kept running into DM while SEN is low. Open
+     (signoff/pending).
+- **modes stopped at fast with "time reversal in Icarus Shim VPI"** at 1.530 ms, on a CLK8K edge, since the quiet
+  servo. The record itself was whole: ngspice finished it, and the deck's log check (a grep for error lines) took the
+  shim's message as a failure. The shim prints it when ngspice rejects a step after the input bridge has passed an
+  edge to Icarus and backs up; Icarus cannot go back. The five backups were 44–282 ps, shorter than the input bridge's
+  0.3 ns delay, so the analog time never went back before the crossing that made the event. Fix: benches/post.py
+  simlog lets through reversals no longer than that delay and fails on every other error line. At fast the bench
+  then read modes_spike 79.8 µV, modes_step 35.5 µV and no edge outside a hold (55.0 µV spike with the dump to DM).
 
 ## srf_buf / srf_sw
 
