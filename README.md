@@ -92,6 +92,17 @@ servo_hold_cm 0.2–0.3 mV over 1 s with SEN low, servo_reenable 0.54–0.59 mV,
 9.938 / 10.160 / 9.879 and startup 336 / 384 / 289 µs. The rows left open by it (servo_noise_offset, servo_gout,
 modes_spike at slow, the modes bench at fast) stand in signoff/pending with their reasons.
 
+Since then (`signoff sim` of the working tree that became commit 406a98d, extracted core, other blocks schematic):
+servo_gm1 sends its tops' current to DM, a node at the pins' level, while SEN is low, so its input pair runs as
+it does when enabled, and modes_spike reads 69.7 / 107 / 55.0 µV (tt / slow / fast, slow still above its 100,
+doc/failures.md). The modes bench no longer stops at fast: the Icarus shim's time reversals shorter than the input
+bridge's 0.3 ns delay are let through (benches/post.py simlog). servo_range and cmrr_chop find the servo's settled
+Vc of the same circuit in their own decks (benches/inc/servo_settle.sp: short chopped runs with C_S held, a secant
+step on the servo's current into the holder); servo_range reads 10.024 / 10.081 / 10.014 with no drift left to
+remove, and cmrr_chop runs one record a sample (118.7 / 87.7 / 120.7 / 91.8 / 96.1 dB at tt, a stretch row).
+trim/tester_tt.txt records the tester's gain on three mismatch samples against the .ac gain of the same sample
+(−0.015 / +0.035 / +0.001 %), and trim/sar_tt.txt was regenerated with the servo held (code 16 again).
+
 `make trim` ran at typical on the tree of commit 8f7e456 (trim_tap's select delay arrived during the run; at a
 fixed code it moves no level): five chopped-channel runs of 9.1–10.0 min each, 47.3 min in
 all, ending at code 16 (gain 10.0131, 0.131 %; its neighbour 15 gave 9.9727). trim/sar_tt.txt holds every step.

@@ -272,3 +272,13 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   tools/gen_op_probes.py, checked current by a test).
 - Two `signoff sim` runs of one bench share an output folder and the second stops; parallel runs take `--out`.
 
+
+- **servo_reenable's records released at 1 s lost a P1 toggle.** With the clock check added to it (a version kept
+  outside the commit), the record with C_S at +0.4 V and +50 mV, released at 1 s, was refused: P1 fell and rose again
+  ~270 µs after the release. With the 10 µs print step the simulator crossed a rising CLK8K edge in one ~80 ns step.
+  A minbreak setting and a comb at the clock edges did not help; a 0.5 µs print step did at tt (all six records,
+  78 beats, step_mv 0.547). The committed bench still has the 10 µs step and no check (signoff/pending, servo-levels).
+- **cmrr_chop in one record read lower on two samples.** With C_S preset at each sample's settled Vc the servo's
+  drift no longer fills the 50 Hz bin, but what is left is no longer subtracted either: 87.7 and 96.1 dB on samples
+  2 and 5 (tt), within ~8 dB of the floor from the 100–300 Hz bins of the same window. A stretch row; the solve's
+  residual (100 pA stop) bounds it there.
