@@ -17,9 +17,10 @@ CPP csp 0 20p
 CPN csn 0 20p
 XG2 csp csn iopd iond sen ibg2 vdd 0 servo_gm2
 * DC holder of C_S's differential voltage: a source VFC behind 1e15 H, a short at DC and open from 1 mHz up
-* (6e12 Ohm against C_S's 1.6e8 Ohm at 1 mHz). The settled servo is found by a bisection on its current (servo_gm1
-* gives no current when the servo has settled); the bench then requires |I(VFC)| < 1 nA at the point it found (a
-* stale or failed operating point inside the search would otherwise pass unseen) and gives no figures if not.
+* (6e12 Ohm against C_S's 1.6e8 Ohm at 1 mHz). The settled servo is found by a search on its current
+* (inc/vc_search.sp; servo_gm1 gives no current when the servo has settled); the bench then requires |I(VFC)| < 1 nA
+* at the point it found (a stale or failed operating point inside the search would otherwise pass unseen) and gives
+* no figures if not.
 * Without the holder the DC solution with the integrator closed did not converge at +-50 mV, or landed in the
 * overload state of doc/failures.md.
 LFC csp csx 1e15
@@ -30,42 +31,15 @@ ISZP 0 iop dc 0 ac {isz/2}
 ISZN 0 ion dc 0 ac {-isz/2}
 .control
 set num_threads=1
-* electrode offset 0: bisection of V(C_S) for I(VFC) = 0 in [-0.25, 0.25] V (~8 x the offset), 18 steps (2 uV)
+* electrode offset 0: V(C_S) for I(VFC) = 0 in [-0.25, 0.25] V (~8 x the offset), inc/vc_search.sp
 alterparam vos_e=0
 alterparam vsz=0
 alterparam isz=0
 reset
 set lo = -0.25
 set hi = 0.25
-alter vfc dc=$lo
-op
-let s = i(vfc)
-set slo = "$&s"
-alter vfc dc=$hi
-op
-let s = i(vfc)*($slo)
-if s > 0
-  echo "vc search at 0: no sign change of I(VFC) in [$lo, $hi]"
-  let ires = 1
-else
-  repeat 18
-    let m = ($lo + $hi)/2
-    set mid = "$&m"
-    alter vfc dc=$mid
-    op
-    let s = i(vfc)*($slo)
-    if s > 0
-      set lo = "$mid"
-    else
-      set hi = "$mid"
-    end
-  end
-  alter vfc dc=$mid
-  op
-  let ires = abs(i(vfc))
-  echo "vc_0 = $mid"
-  echo "ires_0_a = $&ires"
-end
+set tag = 0
+.include "inc/vc_search.sp"
 if ires > 1n
   echo "vc search at 0: |I(VFC)| = $&ires A at the point found, not settled"
 else
@@ -92,42 +66,15 @@ else
   set pmv_0 = "$&pm_0"
   set fv_0 = "$&f_0"
 end
-* electrode offset 50m: bisection of V(C_S) for I(VFC) = 0 in [0.15, 0.65] V (~8 x the offset), 18 steps (2 uV)
+* electrode offset 50m: V(C_S) for I(VFC) = 0 in [0.15, 0.65] V (~8 x the offset), inc/vc_search.sp
 alterparam vos_e=50m
 alterparam vsz=0
 alterparam isz=0
 reset
 set lo = 0.15
 set hi = 0.65
-alter vfc dc=$lo
-op
-let s = i(vfc)
-set slo = "$&s"
-alter vfc dc=$hi
-op
-let s = i(vfc)*($slo)
-if s > 0
-  echo "vc search at 50m: no sign change of I(VFC) in [$lo, $hi]"
-  let ires = 1
-else
-  repeat 18
-    let m = ($lo + $hi)/2
-    set mid = "$&m"
-    alter vfc dc=$mid
-    op
-    let s = i(vfc)*($slo)
-    if s > 0
-      set lo = "$mid"
-    else
-      set hi = "$mid"
-    end
-  end
-  alter vfc dc=$mid
-  op
-  let ires = abs(i(vfc))
-  echo "vc_p50 = $mid"
-  echo "ires_p50_a = $&ires"
-end
+set tag = p50
+.include "inc/vc_search.sp"
 if ires > 1n
   echo "vc search at p50: |I(VFC)| = $&ires A at the point found, not settled"
 else
@@ -154,42 +101,15 @@ else
   set pmv_p50 = "$&pm_p50"
   set fv_p50 = "$&f_p50"
 end
-* electrode offset -50m: bisection of V(C_S) for I(VFC) = 0 in [-0.65, -0.15] V (~8 x the offset), 18 steps (2 uV)
+* electrode offset -50m: V(C_S) for I(VFC) = 0 in [-0.65, -0.15] V (~8 x the offset), inc/vc_search.sp
 alterparam vos_e=-50m
 alterparam vsz=0
 alterparam isz=0
 reset
 set lo = -0.65
 set hi = -0.15
-alter vfc dc=$lo
-op
-let s = i(vfc)
-set slo = "$&s"
-alter vfc dc=$hi
-op
-let s = i(vfc)*($slo)
-if s > 0
-  echo "vc search at -50m: no sign change of I(VFC) in [$lo, $hi]"
-  let ires = 1
-else
-  repeat 18
-    let m = ($lo + $hi)/2
-    set mid = "$&m"
-    alter vfc dc=$mid
-    op
-    let s = i(vfc)*($slo)
-    if s > 0
-      set lo = "$mid"
-    else
-      set hi = "$mid"
-    end
-  end
-  alter vfc dc=$mid
-  op
-  let ires = abs(i(vfc))
-  echo "vc_m50 = $mid"
-  echo "ires_m50_a = $&ires"
-end
+set tag = m50
+.include "inc/vc_search.sp"
 if ires > 1n
   echo "vc search at m50: |I(VFC)| = $&ires A at the point found, not settled"
 else

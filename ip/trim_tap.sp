@@ -1,18 +1,19 @@
 * trim_tap: 5-bit selector of one gain-string tap per side (written out by tools/gen_trim_tap.py; edit that script).
-* A binary tree of CMOS two-way muxes: level k is steered by TRIM[k]; TRIM = 0 selects tap 0 (lowest gain),
+* A binary tree of PMOS two-way muxes: level k is steered by TRIM[k]; TRIM = 0 selects tap 0 (lowest gain),
 * 31 selects tap 31 (highest gain). The selected tap drives only a buffer gate, so no signal current flows
 * through the switches and their on-resistance (tens of % over corners) cannot move the gain (architecture, Trim).
 
-* one two-way mux: S=0 passes A, S=1 passes B. Minimum devices (NMOS 0.42/0.15, PMOS 0.84/0.15): each stage
-* loads the tree with <1 fF, five in series are ~40 kOhm at most into a ~0.1 pF buffer gate (tau ~4 ns).
+* one two-way mux: S=0 passes A, S=1 passes B, with one PMOS each (0.84/0.15). The taps sit at 0.95-1.40 V over
+* the corners and the signal, so a PMOS with its gate at VSS keeps 0.35-0.5 V over its threshold (body effect
+* included), while an NMOS at VDD would conduct only at fast (0.35 V of Vgs at slow); the NMOS halves of
+* transmission gates added nothing but leakage, area and half the tree's devices. Five in series are ~40-60 kOhm
+* into a ~0.1 pF buffer gate (tau ~6 ns, inside the 9 us hold); an off device has its gate 0.2-0.9 V above both ends.
 .subckt trim_tap_mux2 A B Y S SB VDD VSS
-XNA A SB Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPA A S  Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNB B S  Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPB B SB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPA A S  Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes A while S is low
+XPB B SB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes B while SB is low
 .ends trim_tap_mux2
 
-* inverter for the select complements: NMOS 0.42/0.15, PMOS 0.84/0.15 (drives 31 gate pairs, ~30 fF; static)
+* inverter for the select complements: NMOS 0.42/0.15, PMOS 0.84/0.15 (drives 31 PMOS gates, ~15 fF; static)
 .subckt trim_tap_inv A Y VDD VSS
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,11 +1,12 @@
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
 
 from model import blocks, channel
-from model.measure import MeasureError
+from model.measure import MeasureError, read_raw
 from model.params import ParamsError, netlist_source
 
 OFFSET = 50e-3              # electrode offset of the acquisition, V
@@ -63,6 +64,38 @@ def model_figures(p):
     }
 
 
+def _lines(path):
+    with open(path, errors="replace") as stream:
+        return stream.read().splitlines()
+
+
+def channel_bench_record(folder, corner, header, netlist):
+    """The record of bench channel at this corner in the same sign-off run, or None.
+
+    benches/model/channel.sp is benches/channel.sp's deck (tests/test_model_bench.py holds the two alike), so where the
+    channel bench of the same run has finished at this corner, on the same netlist and under the same corner header,
+    its record is the transistor channel this bench would simulate again (27 ms of chopped transient, a third of the
+    bench's time). Finished means its post script printed a gain, which it does only from a whole record. Anything
+    else (another sign-off run, a bench still running, a different netlist or header) gives None, and the bench
+    simulates its own.
+    """
+    spec = os.path.dirname(os.path.dirname(os.path.abspath(folder)))
+    other = os.path.join(spec, "channel", corner)
+    try:
+        if not any(re.match(r"gain = \S", line) for line in _lines(os.path.join(other, "post.log"))):
+            return None
+        # first lines name the bench or the run; the rest must be the same text
+        if _lines(os.path.join(other, "cells.spice"))[1:] != _lines(netlist)[1:]:
+            return None
+        head = _lines(header)[1:]
+        if not head or _lines(os.path.join(other, "run.sp"))[1:1 + len(head)] != head:
+            return None
+    except OSError:
+        return None
+    raw = os.path.join(other, "channel.raw")
+    return raw if os.path.exists(raw) else None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench")
     parser.add_argument("--blocks-only", action="store_true", help="simulate the blocks and fit the model only")
@@ -74,12 +107,15 @@ def main(argv=None):
         print(f"model: {e.args[0]} is not set (the bench runs under signoff)", file=sys.stderr)
         return 1
 
-    # One deck runs in the background: the transistor channel, or clkgen when the channel is not asked for.
+    # One deck runs in the background: the transistor channel, or clkgen when the channel is not asked for; none
+    # where the channel bench of this run has left its record of the same channel (channel_bench_record).
     job = None
     try:
         code, harness = blocks.read_project_inputs()
+        shared = None if args.blocks_only else channel_bench_record(folder, corner, header, netlist)
         background = "clkgen" if args.blocks_only else "channel"
-        job = blocks.start(folder, background, header, netlist)
+        if not shared:
+            job = blocks.start(folder, background, header, netlist)
         records = {} if args.blocks_only else blocks.run(folder, "clkgen", header, netlist)
         records.update(blocks.run(folder, "core", header, netlist))
         levels = blocks.levels(records["model_core_op"])
@@ -95,10 +131,14 @@ def main(argv=None):
         with open(os.path.join(folder, PARAMS_FILE), "w") as stream:
             stream.write(params.to_json())
         figures = model_figures(params)
-        if job:
-            channel_records = blocks.finish(folder, "channel", job)
-            job = None
-            measured = blocks.transistor_gain(channel_records["model_channel"])
+        if not args.blocks_only:
+            if shared:
+                record = read_raw(shared)
+            else:
+                record = blocks.finish(folder, "channel", job)["model_channel"]
+                job = None
+            measured = blocks.transistor_gain(record)
+            figures["channel_record_shared"] = 1.0 if shared else 0.0
             figures["gain_transistors"] = measured
             figures["gain_diff_pct"] = 100 * abs(figures["gain_model"] - measured) / abs(measured)
     except (OSError, blocks.SimulationError, MeasureError, ParamsError) as e:

@@ -65,51 +65,63 @@ def test_sar_refuses_bad_measurements(bad):
         sar(lambda c: bad)
 
 
-def run_post(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, POST], capture_output=True, text=True, env=env, cwd=ROOT)
+def load_command():
+    spec = importlib.util.spec_from_file_location("model_trim_command", POST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def log_of(gains):
-    return "".join(f"code {c} gain {g:.6g}\n" for c, g in gains.items())
+def run_main(gains, capsys):
+    calls = []
+    status = load_command().main(lambda c: calls.append(c) or gains[c])
+    return status, capsys.readouterr(), calls
 
 
-def test_post_prints_the_error_of_the_picked_code(tmp_path):
-    gains = linear(9.36812, 0.040513)
-    p = run_post(tmp_path, "ngspice noise\n" + log_of(gains))
-    assert p.returncode == 0, p.stderr
-    assert "code = 16" in p.stdout
-    figure = [l for l in p.stdout.splitlines() if l.startswith("gain_err_pct = ")]
+def test_command_prints_the_error_of_the_picked_code_and_asks_for_five_codes(capsys):
+    status, out, calls = run_main(linear(9.36812, 0.040513), capsys)
+    assert status == 0, out.err
+    assert calls == [16, 8, 12, 14, 15]
+    assert "code = 16" in out.out
+    figure = [l for l in out.out.splitlines() if l.startswith("gain_err_pct = ")]
     assert len(figure) == 1
     assert float(figure[0].split("=")[1]) == pytest.approx(0.163, abs=0.002)
 
 
-def test_post_doubled_gains_fail_the_row(tmp_path):
-    gains = {c: 2 * g for c, g in linear(9.36812, 0.040513).items()}
-    p = run_post(tmp_path, log_of(gains))
-    assert p.returncode == 0
-    assert "code = 0" in p.stdout
-    assert float(p.stdout.split("gain_err_pct = ")[1].split()[0]) > 80
+def test_command_doubled_gains_fail_the_row(capsys):
+    status, out, _ = run_main({c: 2 * g for c, g in linear(9.36812, 0.040513).items()}, capsys)
+    assert status == 0
+    assert "code = 0" in out.out
+    assert float(out.out.split("gain_err_pct = ")[1].split()[0]) > 80
 
 
-@pytest.mark.parametrize("mangle", ["truncate", "garble", "duplicate", "missing"])
-def test_post_refuses_broken_logs(tmp_path, mangle):
-    text = log_of(linear(9.36812, 0.040513))
-    if mangle == "truncate":
-        text = text[: len(text) // 2]
-    elif mangle == "garble":
-        text = text.replace("gain 10.0163", "gain 1O.0163")
-    elif mangle == "duplicate":
-        text += "code 3 gain 9.5\n"
-    else:
-        tmp_path.joinpath("run.log").unlink(missing_ok=True)
-        env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-        p = subprocess.run([sys.executable, POST], capture_output=True, text=True, env=env, cwd=ROOT)
-        assert p.returncode != 0 and "gain_err_pct" not in p.stdout
-        return
-    p = run_post(tmp_path, text)
-    assert p.returncode != 0 and "gain_err_pct" not in p.stdout
+def test_command_fails_without_a_figure_on_a_failed_run(capsys):
+    module = load_command()
+
+    def failed(code):
+        raise module.SimulationError(f"ngspice exited with 1 on deck model_trim_code{code}")
+    assert module.main(failed) != 0
+    out = capsys.readouterr()
+    assert "gain_err_pct" not in out.out and "model_trim_code16" in out.err
+
+
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert load_command().main() != 0
+    assert "gain_err_pct" not in capsys.readouterr().out
+
+
+def test_gain_from_log_reads_the_one_gain_line():
+    module = load_command()
+    text = "Doing analysis at TEMP = 27\ntrim_gain 10.0163\nNote: done\n"
+    assert module.gain_from_log(text, 16) == pytest.approx(10.0163)
+
+
+@pytest.mark.parametrize("text", ["", "trim_gain 10.0163\ntrim_gain 10.0163\n", "trim_gain 1O.0163\n",
+                                  "trim_gain -9.9\n", "trim_gain nan\n", "gain 10.0163\n"])
+def test_gain_from_log_refuses_broken_logs(text):
+    with pytest.raises(ValueError):
+        load_command().gain_from_log(text, 16)
 
 
 def test_tester_reads_one_gain_line():

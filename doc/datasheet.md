@@ -19,8 +19,9 @@ The supply is 1.62 to 1.98 V and the temperature range 0 to 70 °C. The input co
   (1 + 2 R_tap/RL1) times the input. Each input is a weak-inversion PMOS (W/L = 1400/0.25) in its own n-well tied to
   its source, with a Vds-holding device above its drain, a cascoded NMOS tail, and an NMOS voltage-feedback device
   that sinks the string current. An internal common-mode loop senses the RL1 centre tap.
-- trim_tap selects one of 32 taps per side. The selected tap drives only a buffer gate, so the switches carry no
-  signal current and their resistance does not move the gain.
+- trim_tap selects one of 32 taps per side through a five-level tree of PMOS switches (the taps sit at 0.95–1.40 V,
+  where a PMOS with its gate at ground conducts at every corner). The selected tap drives only a buffer gate, so
+  the switches carry no signal current and their resistance does not move the gain.
 - Two folded-cascode buffers (srf_buf) drive the demodulator. They sit inside the chopper pair, so their offset
   and flicker noise are chopped away.
 - The sample switches (srf_sw) open for about 12.5 µs after each CLK8K rising edge (the SRF pulse, 10 % of the
@@ -219,7 +220,7 @@ centroid, and the RL1 and RL2 units are interdigitated in two rows.
 |---|---|---|---|
 | chopper | A, B in; YA, YB out; P1, P1B, P2, P2B phases | none | none (static CMOS) |
 | ina_core | GP, GN gates; SP, SN RL1 ends (servo current in); FP, FN string ends and FPD, FND feedback drains (joined at the top level); TP0..TP31, TN0..TN31 taps | IBN 1 µA in, IBP 1 µA out, IREF 0.75 µA in | about 16 µA |
-| trim_tap | TP0..TP31, TN0..TN31 taps in; OP, ON out; TRIM0..TRIM4 | none | none (static CMOS) |
+| trim_tap | TP0..TP31, TN0..TN31 taps in; OP, ON out; TRIM0..TRIM4 | none | none (static CMOS select logic, PMOS switches) |
 | srf_buf | IN, FB (wired to OUT at the top level), OUT | IB 0.25 µA in | 2 × I_top (1.45 to 1.58 µA each) plus 0.125 µA |
 | srf_sw | IN, OUT, SRF (high = hold) | none | none |
 | servo_gm1 | INP, INN from the outputs; CSP, CSN current out; SEN | IB 0.25 µA in | about 0.7 µA |

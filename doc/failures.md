@@ -245,6 +245,18 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   fast) driven by a gate that falls over ~0.5 µs. The class-AB replica D2 went from W = 24 to 28 µm, because at 24
   servo_noise rose at fast once the enable no longer leaked into the gates. Bench modes: 38.1 / 31.6 / 45.5 µV
   (tt / slow / fast), servo_gm2 now draws its ~1.1 µA with the servo off as well.
+- **trim_tap's transmission gates cost a third of every chopped simulation, and start-up at fast timed out.** The 124
+  NMOS halves of the tree's transmission gates sit with 0.3–0.9 V of Vgs at the tap levels (1.08–1.28 V), conducting
+  weakly or not at all, and each is one more BSIM4 device at every Newton iteration. An A/B on 0.5 ms of the offset
+  deck (tt, one mismatch seed, all three runs side by side): 73.7 s of CPU with the CMOS tree, 56.7 s with PMOS
+  switches alone, 36.7 s with no tree at all. At fast, start-up from 0 V (bench startup) took 980 s of CPU for 1 ms
+  (7,700 steps at ~22 Newton iterations each, 3,800 of them in the first 2 µs of the supply ramp), and ran into its
+  20-minute time-out in a clean-clone CI run. Fix: the tree is PMOS only (a PMOS with its gate at VSS keeps 0.35–0.5 V
+  over threshold at every tap level and corner, where the NMOS had 0.35 V of Vgs at slow); startup at fast then took
+  438 s of CPU, 288.6 µs (met), and model_trim at typical picks the same code 16 at the same gain, 10.0163. Other
+  figures moved (`signoff sim`, extracted core, other blocks schematic): channel at fast 10.008 (10.015 with the CMOS
+  tree in the CI run above), servo_range at tt 10.023 (10.024), modes_spike 76.2 µV at tt (69.7) and 159 µV at slow
+  (107; pending already, and what moved it was not traced).
 
 ## Benches and tools
 
@@ -282,3 +294,19 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   drift no longer fills the 50 Hz bin, but what is left is no longer subtracted either: 87.7 and 96.1 dB on samples
   2 and 5 (tt), within ~8 dB of the floor from the 100–300 Hz bins of the same window. A stretch row; the solve's
   residual (100 pA stop) bounds it there.
+- **CI ran past its 7200 s.** The clean-clone `.ci/run` of 406a98d did not end within CI's two hours. A second
+  clean-clone run of the same tree (started idle; a few single-deck diagnostics shared the machine for part of it)
+  had reached only the last of the locked rows' benches after 62 minutes: channel took 30 / 34 / 39 min (fast /
+  slow / tt), cmrr_chop 32–38 min a sample, offset about 5 min a sample, model (its own transistor channel) about
+  20 min a corner, model_trim about 2.5 min a sample, and startup at fast hit its 20-minute time-out; the own rows'
+  benches and the planted faults were still to come. Cause: about 10 Newton iterations a time step in every chopped
+  transient (~200 steps a chopping period, most at the clock edges; clkgen alone shows the same), on ~600 BSIM4
+  devices, of which trim_tap's tree was 248. Fixes, none of which changes a row's measurement: trim_tap with PMOS
+  switches alone (above), model_trim asks ngspice for the five or six codes that the model's search visits instead of
+  all 32 (the same gains at tt and on a mismatch seed), loop_servo finds its settled Vc by false position in 5–10
+  operating points instead of 20 bisection steps (the same figures at tt), and the model bench takes the channel
+  bench's record of the same corner, netlist and header when that has already finished in the same run
+  (model/bench.py, channel_bench_record), else it simulates its own. Tried and dropped: ngspice's device bypass
+  (22 % faster, but it moved a sample's offset from 1.22 to 1.67 µV), looser reltol or vntol, Gear integration
+  (more steps), a 5 µs largest step (16 % fewer steps; not taken: it would change every chopped figure's numerics,
+  and the rows were not rerun with it).
