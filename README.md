@@ -65,53 +65,63 @@ lists every figure not met yet and every part of the specification not built yet
 
 ## Results
 
-Every figure comes from one run: `.ci/run` on a clean clone of commit dd516cc with an empty HOME, which runs the
-Python tests, draws and extracts the core, and runs `signoff run` on signoff/gimchopina.toml and
-signoff/ina_core.toml side by side. It took 47 min and exited 0. doc/datasheet.md has the table of every row with its
-minimum, typical and maximum over the corners, its source and this run. In every bench that holds the core, the
-core is its extraction (capacitance only, fingers merged by tools/merge_fingers.py) and every other block its
-schematic.
+Every figure here comes from one run: `.ci/run` on a clean clone of commit fee65f2 with an empty HOME, which runs
+the Python tests, draws and extracts the core, and runs `signoff run` on signoff/gimchopina.toml and
+signoff/ina_core.toml side by side. It took 86.4 min on this machine (8 cores) and exited 0. doc/datasheet.md has the
+table of every row with its minimum, typical and maximum over the corners, its source and this run. In every bench
+that holds the core, the core is its extraction (capacitance only, fingers merged by tools/merge_fingers.py) and
+every other block its schematic.
 
-- gimchopina: SIGNOFF OPEN, 40 of 41 judged rows met. The miss is servo_noise (355–465 nV/√Hz at 10 Hz against
-  10), which stands in signoff/pending with its three recorded attempts. offset reads at most 4.1 µV over 20
-  mismatch samples, with the transient benches' breakpoints after each clock edge (doc/failures.md: without them one
-  sample of an earlier run read 120 µV, a simulator step across clkgen's delayed chop edge).
-- ina_core: SIGNOFF PASS (DRC, LVS, extraction, core_gain 10.006–10.042, area 120,490 µm²).
-- All three planted faults of gimchopina were caught: the swapped feedback-chopper phases by servo_chop (+12.5 mV
+- gimchopina: SIGNOFF OPEN, 44 of 48 judged rows met. The four misses stand in signoff/pending with their reasons:
+  servo_noise (34.2–46.4 nV/√Hz at 10 Hz against 10), servo_noise_offset (384–572 against 20), servo_gout
+  (0.34–1.71 µS against 0.1) and modes_spike at slow (159 µV against 100; 76.2 and 78.4 at tt and fast). offset
+  reads at most 3.0 µV over 20 mismatch samples, servo_range 10.014–10.079, startup 289–384 µs, the in-band noise
+  0.56–0.58 µV rms over 0.5–150 Hz (model, noise_band ≤ 0.6).
+- ina_core: SIGNOFF PASS (DRC, LVS, extraction, core_gain, area 120,490 µm²).
+- All three planted faults of gimchopina were caught: the swapped feedback-chopper phases by servo_chop (+12.6 mV
   against −16.2…−5.4), RL1 one unit short by model_trim (5.3–6.0 % of error in all 20 samples), and the reversed
   shift of gim_ctrl by logic_bench (34,805 failures). The layout fault of the core was caught by LVS.
-- Model and transistors agree on the 40 Hz channel gain to 0.018–0.039 % (model_agreement), and the model's trim
-  search leaves every one of 20 mismatch samples within 0.195 % (model_trim).
-- gim_ctrl: 0 failures and 0 unknown outputs in Icarus, 0 routing and antenna violations, worst slack 0.944 ns at
-  slow and 0.296 ns at fast with a 5 % derate.
+- Model and transistors agree on the 40 Hz channel gain to 0.002–0.034 % (model_agreement; in this run the model
+  bench took the channel bench's record at all three corners), and the model's trim search leaves every one of 20
+  mismatch samples within 0.192 % (model_trim).
+- gim_ctrl: 0 failures and 0 unknown outputs in Icarus, 0 routing and antenna violations (flow).
 
-The servo was made quiet after that run (doc/design_review.rst, S8–S15 and R25–R32). `signoff sim` runs of commit
-6548ca7 at tt / slow / fast (extracted core, other blocks schematic) give servo_noise 39.8 / 34.2 / 46.4 nV/√Hz
-(400 before, still above its 10), an in-band noise of 0.56–0.58 µV rms over 0.5–150 Hz (model, noise_band ≤ 0.6),
-servo_hold_cm 0.2–0.3 mV over 1 s with SEN low, servo_reenable 0.54–0.59 mV, pm_gm2 59–69°, servo_range
-9.938 / 10.160 / 9.879 and startup 336 / 384 / 289 µs. The rows left open by it (servo_noise_offset, servo_gout,
-modes_spike at slow, the modes bench at fast) stand in signoff/pending with their reasons.
-
-Since then (`signoff sim` of the working tree that became commit 406a98d, extracted core, other blocks schematic):
-servo_gm1 sends its tops' current to DM, a node at the pins' level, while SEN is low, so its input pair runs as
-it does when enabled, and modes_spike reads 69.7 / 107 / 55.0 µV (tt / slow / fast, slow still above its 100,
-doc/failures.md). The modes bench no longer stops at fast: the Icarus shim's time reversals shorter than the input
-bridge's 0.3 ns delay are let through (benches/post.py simlog). servo_range and cmrr_chop find the servo's settled
-Vc of the same circuit in their own decks (benches/inc/servo_settle.sp: short chopped runs with C_S held, a secant
-step on the servo's current into the holder); servo_range reads 10.024 / 10.081 / 10.014 with no drift left to
-remove, and cmrr_chop runs one record a sample (118.7 / 87.7 / 120.7 / 91.8 / 96.1 dB at tt, a stretch row).
-trim/tester_tt.txt records the tester's gain on three mismatch samples against the .ac gain of the same sample
-(−0.015 / +0.035 / +0.001 %), and trim/sar_tt.txt was regenerated with the servo held (code 16 again).
+Since the run of dd516cc the servo was made quiet (doc/design_review.rst, S8–S15 and R25–R32), servo_gm1 sends its
+tops' current to DM, a node at the pins' level, while SEN is low, servo_range and cmrr_chop find the servo's settled
+Vc of the same circuit in their own decks (benches/inc/servo_settle.sp), trim/tester_tt.txt records the tester's
+gain on three mismatch samples against the .ac gain of the same sample (−0.015 / +0.035 / +0.001 %), and
+trim/sar_tt.txt was regenerated with the servo held (code 16 again). The clean-clone CI of 406a98d ran past CI's
+two hours; trim_tap's tree is now PMOS switches alone and three benches ask the simulator for less
+(doc/failures.md, "CI ran past its 7200 s").
 
 `make trim` ran at typical on the tree of commit 8f7e456 (trim_tap's select delay arrived during the run; at a
 fixed code it moves no level): five chopped-channel runs of 9.1–10.0 min each, 47.3 min in
 all, ending at code 16 (gain 10.0131, 0.131 %; its neighbour 15 gave 9.9727). trim/sar_tt.txt holds every step.
 The .ac sweep (trim/sweep_tt.txt) finds the same code.
 
-Wall time in that CI run, 8 cores, one ngspice thread a run: the spec group took 38.5 min and the fault runs
-8.4 min, of which the RL1 fault (a new extraction, then model_trim on 20 samples, two at a time) took most. The
-longest benches are the chopped transients: cmrr_chop about 19–21 min a sample, channel, servo_range and model
-9–12 min a corner, modes 6–8 min a corner, offset about 1.5 min a sample, model_trim under a minute a sample.
+Wall time in the run of fee65f2, 8 cores, one ngspice thread a run (from the run folders' file times; a sample or
+corner is one run): the spec group took 78.4 min (4706 s) and the planted faults 7.6 min after it (the RL1 fault: a
+new extraction, then model_trim on 20 samples, two at a time).
+
+| bench | runs | each, min | bench | runs | each, min |
+|---|---|---|---|---|---|
+| servo_range | 3 | 26.5–31.5 | servo_supply | 1 | 10.3 |
+| channel | 3 | 22.8–27.6 | op_core | 3 | 9.0–9.8 |
+| cmrr_chop | 5 | 23.4–25.9 | servo_reenable | 3 | 8.4–9.9 |
+| modes | 3 | 17.5–22.3 | startup | 3 | 1.1–8.7 |
+| servo_noise | 3 | 10.2–12.9 | model | 3 | 4.7–6.4 |
+| linearity | 1 | 5.5 | servo_chop | 1 | 4.7 |
+| offset | 20 | 3.0–4.9 | loop_servo | 3 | 2.7–3.7 |
+| clkgen | 3 | 1.2–2.4 | flow | 1 | 2.0 |
+| model_trim | 20 | 0.6–0.9 | cmrr (tt and slow) | 40 | 0.3–0.5 |
+
+The sign-off tool starts the locked rows' benches first and the project's own rows' after them, so the critical
+path is the locked benches (channel and offset from the start, cmrr_chop from minute 16; all started by minute 41) and then
+servo_range, the first of the own rows, from 41.2 to 72.8 min, while servo_noise and servo_reenable, started at 65
+and 67 min, ended at 78.3 min; then the faults. About 611 min of simulation in all, 97 % of 8 cores over the spec
+group. 86 min is inside CI's 120 but above the 60 that the project keeps to: the simulation itself has to shrink
+again (the chopped transients spend ~10 Newton iterations a step at the clock edges, doc/failures.md), and starting
+servo_noise and servo_reenable right after servo_range would shorten the tail by about 5 min.
 
 ## Layout of the project
 

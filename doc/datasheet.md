@@ -38,8 +38,8 @@ input noise passes the servo loop below its corner.
 
 | figure | value | source |
 |---|---|---|
-| input noise floor, mean over 3–5 kHz | 31.8 nV/√Hz (tt), 31.2 to 33.8 over the corners | extracted core, .noise with the choppers held (row noise, CI run of dd516cc) |
-| in-band noise, 0.5–150 Hz (ECG) | 0.56 µV rms (tt), 0.56 to 0.58 over the corners | model, output noise over the band divided by the 40 Hz gain (row noise_band, make model-records parameters on 6548ca7) |
+| input noise floor, mean over 3–5 kHz | 31.8 nV/√Hz (tt), 31.2 to 34.0 over the corners | extracted core, .noise with the choppers held (row noise, CI run of fee65f2) |
+| in-band noise, 0.5–150 Hz (ECG) | 0.56 µV rms (tt), 0.56 to 0.58 over the corners | model, output noise over the band divided by the 40 Hz gain (row noise_band, CI run of fee65f2; the same on 6548ca7's make model-records) |
 | in-band noise, 0.5–100 Hz (EEG) | 0.48 µV rms (tt), 0.48 to 0.49 over the corners | the same |
 | in-band noise at ±50 mV of electrode offset, 0.5–150 Hz | 3.2 µV rms (tt) | the same, servo_gm2 at the offset's current |
 | servo noise at 10 Hz, input-referred, Vc = 0 | 34 to 46 nV/√Hz | schematic servo (row servo_noise, missed) |
@@ -132,47 +132,54 @@ the core is its extracted layout (capacitance only) and every other block its sc
 bench holds no core. Stretch rows gate nothing.
 
 <!-- figure table: written by tools/datasheet_table.py -->
-Run: `.ci/run` on a clean clone of commit dd516cc with an empty HOME (47 min, SIGNOFF OPEN: servo_noise, pending). Typ is the tt value (the mean of the samples for a row that takes mismatch samples).
+Run: `.ci/run` on a clean clone of commit fee65f2 with an empty HOME (86.4 min, SIGNOFF OPEN: modes_spike, servo_noise, servo_noise_offset and servo_gout, all pending). Typ is the tt value (the mean of the samples for a row that takes mismatch samples).
 
 | row | limit | unit | min | typ | max | result | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| noise | ≤ 40 | nV/rtHz | 31.19 | 31.84 | 33.85 | met | extracted | noise |
-| gain_error | ≤ 1 | % | 0.08717 | 0.1315 | 0.3681 | met | extracted | channel |
-| offset | ≤ 100 | uV | 0.01407 | 0.8107 | 4.138 (20 values) | met | extracted | offset |
-| cmrr | ≥ 80 | dB | 91.06 | 98.4 | 105.6 (20 values) | met | extracted | cmrr |
-| linearity | ≤ 2 | % | 0.0091 | – | 0.0091 | met | extracted | linearity |
-| channel_gain_tt | ≥ 9.8, ≤ 10.2 | V/V | 10.01 | 10.01 | 10.01 | met | extracted | channel |
-| channel_gain | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.01 | 10.04 | met | extracted | channel |
-| supply | ≤ 40 | uA | 30.01 | 30.01 | 30.01 | met | extracted | channel |
+| noise | ≤ 40 | nV/rtHz | 31.19 | 31.84 | 33.97 | met | extracted | noise |
+| gain_error | ≤ 1 | % | 0.07997 | 0.152 | 0.3897 | met | extracted | channel |
+| offset | ≤ 100 | uV | 0.003686 | 1.026 | 3.032 (20 values) | met | extracted | offset |
+| cmrr | ≥ 80 | dB | 91.96 | 102.6 | 118.6 (20 values) | met | extracted | cmrr |
+| linearity | ≤ 2 | % | 0.01061 | – | 0.01061 | met | extracted | linearity |
+| channel_gain_tt | ≥ 9.8, ≤ 10.2 | V/V | 10.02 | 10.02 | 10.02 | met | extracted | channel |
+| channel_gain | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.02 | 10.04 | met | extracted | channel |
+| supply | ≤ 40 | uA | 30.49 | 30.49 | 30.49 | met | extracted | channel |
 | noise_stretch (stretch) | ≤ 28 | nV/rtHz | 31.84 | 31.84 | 31.84 | **missed** | extracted | noise |
-| cmrr_chopped (stretch) | ≥ 100 | dB | 96.38 | 98.06 | 99.94 (5 values) | **missed** | extracted | cmrr_chop |
-| pm_core | ≥ 45 | deg | 79.55 | 80.63 | 82.26 | met | extracted | loop_core |
-| pm_cmfb | ≥ 45 | deg | 53.37 | 55.23 | 55.23 | met | extracted | loop_cmfb |
-| pm_servo | ≥ 45 | deg | 90.04 | 90.06 | 90.07 | met | extracted | loop_servo |
+| cmrr_chopped (stretch) | ≥ 100 | dB | 95.32 | 101.3 | 113.9 (5 values) | **missed** | extracted | cmrr_chop |
+| pm_core | ≥ 45 | deg | 79.69 | 80.76 | 82.36 | met | extracted | loop_core |
+| pm_cmfb | ≥ 45 | deg | 53.68 | 55.55 | 57.67 | met | extracted | loop_cmfb |
+| pm_servo | ≥ 45 | deg | 90.04 | 90.04 | 90.06 | met | extracted | loop_servo |
 | pm_buffer | ≥ 45 | deg | 61.42 | 65.35 | 67.98 | met | schematic | loop_buf |
-| startup | ≤ 500 | us | 66.58 | 67.6 | 71.76 | met | extracted | startup |
-| model_agreement | ≤ 1 | % | 0.01757 | 0.01757 | 0.03945 | met | model and extracted | model |
-| model_trim | ≤ 1 | % | 0.0006 | 0.07905 | 0.195 (20 values) | met | extracted | model_trim |
+| startup | ≤ 500 | us | 288.6 | 335.6 | 383.9 | met | extracted | startup |
+| model_agreement | ≤ 1 | % | 0.001951 | 0.005578 | 0.03399 | met | model and extracted | model |
+| model_trim | ≤ 1 | % | 0.003 | 0.07758 | 0.192 (20 values) | met | extracted | model_trim |
 | logic_bench | ≤ 0 | count | 0 | 0 | 0 | met | Icarus | logic |
 | logic_reset | ≤ 0 | count | 0 | 0 | 0 | met | Icarus | logic |
 | flow_violations | ≤ 0 | count | 0 | 0 | 0 | met | OpenROAD | flow |
 | flow_slack_slow | ≥ 0 | ns | 0.9439 | 0.9439 | 0.9439 | met | OpenROAD | flow |
 | flow_slack_fast | ≥ 0 | ns | 0.2959 | 0.2959 | 0.2959 | met | OpenROAD | flow |
-| servo_range | ≥ 9.5, ≤ 10.5 | V/V | 9.989 | 10 | 10.13 | met | extracted | servo_range |
-| supply_offset | ≤ 40 | uA | 37.97 | 37.97 | 37.97 | met | extracted | servo_supply |
+| servo_range | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.02 | 10.08 | met | extracted | servo_range |
+| supply_offset | ≤ 40 | uA | 38.4 | 38.4 | 38.4 | met | extracted | servo_supply |
 | modes_edges | ≤ 0 | count | 0 | 0 | 0 | met | extracted | modes |
-| modes_step | ≤ 100 | uV | 29.73 | 32.78 | 35.31 | met | extracted | modes |
-| modes_spike | ≤ 100 | uV | 31.58 | 32.96 | 45.02 | met | extracted | modes |
-| servo_hold | ≤ 100 | uV | 40.22 | 40.22 | 40.22 | met | extracted | servo_hold |
-| op_margin | ≥ 50 | mV | 51.62 | 65.75 | 66.53 | met | extracted | op_core |
-| servo_chop | ≥ -16.2, ≤ -5.4 | mV | -12.38 | -12.38 | -12.38 | met | extracted | servo_chop |
-| servo_corner_lo | ≥ 0.35 | Hz | 0.4507 | 0.4981 | 0.5105 | met | extracted | loop_servo |
-| servo_corner_hi | ≤ 0.75 | Hz | 0.4783 | 0.5214 | 0.5291 | met | extracted | loop_servo |
-| servo_recover | ≤ 8 | s | 4.684 | 6.006 | 6.006 | met | extracted | servo_recover |
-| cmrr_slow | ≥ 80 | dB | 82.37 | – | 110.3 (20 values) | met | extracted | cmrr |
-| pm_gm2 | ≥ 45 | deg | 68.85 | 70.45 | 71.92 | met | schematic | loop_gm2 |
-| pm_gm1_cmfb | ≥ 45 | deg | 87.8 | 87.84 | 88.18 | met | schematic | loop_g1cm |
-| servo_noise | ≤ 10 | nV/rtHz | 355 | 401.9 | 464.6 | **missed** | schematic | servo_noise |
+| modes_step | ≤ 100 | uV | 34.04 | 34.04 | 46.14 | met | extracted | modes |
+| modes_spike | ≤ 100 | uV | 76.25 | 76.25 | 159 | **missed** | extracted | modes |
+| servo_hold | ≤ 100 | uV | 44.04 | 44.31 | 45.54 | met | extracted | servo_hold |
+| op_margin | ≥ 50 | mV | 51.57 | 64.65 | 64.82 | met | extracted | op_core |
+| servo_chop | ≥ -16.2, ≤ -5.4 | mV | -12.47 | -12.47 | -12.47 | met | extracted | servo_chop |
+| servo_corner_lo | ≥ 0.35 | Hz | 0.4804 | 0.5395 | 0.5747 | met | extracted | loop_servo |
+| servo_corner_hi | ≤ 0.75 | Hz | 0.4914 | 0.553 | 0.5863 | met | extracted | loop_servo |
+| servo_recover | ≤ 8 | s | 2.95 | 5.814 | 5.814 | met | extracted | servo_recover |
+| cmrr_slow | ≥ 80 | dB | 82.56 | – | 113.8 (20 values) | met | extracted | cmrr |
+| pm_gm2 | ≥ 45 | deg | 59.16 | 59.16 | 69.1 | met | schematic | loop_gm2 |
+| pm_gm1_cmfb | ≥ 45 | deg | 72.59 | 72.95 | 76.61 | met | schematic | loop_g1cm |
+| servo_noise | ≤ 10 | nV/rtHz | 34.24 | 39.77 | 46.41 | **missed** | schematic | servo_noise |
+| servo_hold_cm | ≤ 50 | mV | 0.2114 | 0.2297 | 0.2297 | met | extracted | servo_hold_cm |
+| servo_reenable | ≤ 1 | mV | 0.5412 | 0.5625 | 0.596 | met | extracted | servo_reenable |
+| pm_gm1_keep | ≥ 45 | deg | 80.36 | 80.72 | 81.45 | met | schematic | loop_g1cm |
+| servo_noise_offset | ≤ 20 | nV/rtHz | 384.2 | 426.3 | 571.7 | **missed** | schematic | servo_noise |
+| servo_gout | ≤ 0.1 | uS | 0.3372 | 0.3372 | 1.706 | **missed** | schematic | servo_noise |
+| op_margin_servo | ≥ 50 | mV | 50.83 | 312.3 | 603.2 | met | schematic | servo_noise |
+| noise_band | ≤ 0.6 | uV | 0.5605 | 0.5634 | 0.5811 | met | model and extracted | model |
 | clkgen_srf_width_min | ≥ 9 | us | 11.58 | 12.46 | 13.24 | met | schematic | clkgen |
 | clkgen_srf_width_max | ≤ 16 | us | 11.66 | 12.49 | 13.28 | met | schematic | clkgen |
 | clkgen_lead | ≥ 100 | ns | 185.7 | 208.1 | 211.3 | met | schematic | clkgen |
