@@ -120,8 +120,8 @@ channel (trim/sar.py, `make trim`):
 In use the servo runs, and its 0.5 Hz high-pass takes about 0.016 % more from the real part of the 40 Hz gain
 than the held servo of the trim (doc/model.md), small next to the half step of about 0.2 % that the code leaves.
 The code found at typical is written to trim/typical_code.spice, which every channel bench reads. The record of
-each step is trim/sar_tt.txt. The model runs the same search (model/trim.py) on the .ac gain of every code of each
-mismatch sample (row model_trim).
+each step is trim/sar_tt.txt. The model runs the same search (model/trim.py) on each mismatch sample, with the .ac gain of each
+code that the search asks for (row model_trim).
 
 ## Electrical characteristics
 

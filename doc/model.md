@@ -7,9 +7,11 @@ parts are read from the channel harness (benches/inc/harness.sp: C_S = 1 µF, it
 electrodes), and the trim code from trim/typical_code.spice.
 
 The command bench `model` (`python3 -m model.bench`) runs the block decks, fits the model, and simulates the
-whole chopped channel on transistors in the same run, under the conditions of benches/channel.sp. It prints the
-model's gain, the transistors' gain and `gain_diff_pct` for row model_agreement, with the model's other figures
-under their own names. `python3 -m model.bench --blocks-only` (bench `model_blocks`) stops after the fit, and
+whole chopped channel on transistors in the same run, under the conditions of benches/channel.sp. Where bench
+channel of the same sign-off run has already finished at that corner on the same netlist and corner header, it
+reads that record instead of simulating the same 27 ms again (model/bench.py, channel_bench_record; figure
+channel_record_shared = 1). It prints the model's gain, the transistors' gain and `gain_diff_pct` for row
+model_agreement, with the model's other figures under their own names. `python3 -m model.bench --blocks-only` (bench `model_blocks`) stops after the fit, and
 both write the parameter set to `model_params.json` in their run folder. A failed simulation, a log with an
 ngspice error, or a record that cannot be read ends the bench with exit code 1 and no figure.
 
