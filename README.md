@@ -84,7 +84,8 @@ every other block its schematic.
 - Model and transistors agree on the 40 Hz channel gain to 0.002–0.034 % (model_agreement; in this run the model
   bench took the channel bench's record at all three corners), and the model's trim search leaves every one of 20
   mismatch samples within 0.192 % (model_trim).
-- gim_ctrl: 0 failures and 0 unknown outputs in Icarus, 0 routing and antenna violations (flow).
+- gim_ctrl: 0 failures and 0 unknown outputs in Icarus, 0 routing and antenna violations, worst slack 0.944 ns at
+  slow and 0.296 ns at fast (flow).
 
 Since the run of dd516cc the servo was made quiet (doc/design_review.rst, S8–S15 and R25–R32), servo_gm1 sends its
 tops' current to DM, a node at the pins' level, while SEN is low, servo_range and cmrr_chop find the servo's settled
