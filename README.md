@@ -74,7 +74,8 @@ every other block its schematic.
 
 - gimchopina: SIGNOFF OPEN, 44 of 48 judged rows met. The four misses stand in signoff/pending with their reasons:
   servo_noise (34.2–46.4 nV/√Hz at 10 Hz against 10), servo_noise_offset (384–572 against 20), servo_gout
-  (0.34–1.71 µS against 0.1) and modes_spike at slow (159 µV against 100; 76.2 and 78.4 at tt and fast). offset
+  (0.34–1.71 µS against 0.1) and modes_spike at slow (159 µV against 100; 76.2 and 78.4 at tt and fast; 107 µV
+  at slow with trim_tap's former CMOS tree, doc/failures.md). offset
   reads at most 3.0 µV over 20 mismatch samples, servo_range 10.014–10.079, startup 289–384 µs, the in-band noise
   0.56–0.58 µV rms over 0.5–150 Hz (model, noise_band ≤ 0.6).
 - ina_core: SIGNOFF PASS (DRC, LVS, extraction, core_gain, area 120,490 µm²).

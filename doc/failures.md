@@ -256,7 +256,11 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   438 s of CPU, 288.6 µs (met), and model_trim at typical picks the same code 16 at the same gain, 10.0163. Other
   figures moved (`signoff sim`, extracted core, other blocks schematic): channel at fast 10.008 (10.015 with the CMOS
   tree in the CI run above), servo_range at tt 10.023 (10.024), modes_spike 76.2 µV at tt (69.7) and 159 µV at slow
-  (107; pending already, and what moved it was not traced).
+  (107; pending already). An A/B at slow with only ip/trim_tap.sp put back to the CMOS tree gave 106.9 µV, so the
+  PMOS tree itself costs the SERVO_EN re-enable about 50 µV there. Why was not traced; an untested guess is that the
+  taps dip at the enable and the PMOS switches, with less overdrive at a lower tap, settle the buffer gate more
+  slowly than transmission gates whose NMOS then turns on. The tree was kept for the CI time; low-threshold PMOS or
+  wider switches are the next things to try against this row.
 
 ## Benches and tools
 
