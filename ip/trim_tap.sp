@@ -4,10 +4,12 @@
 * through the switches and their on-resistance (tens of % over corners) cannot move the gain (architecture, Trim).
 
 * one two-way mux: S=0 passes A, S=1 passes B, with one PMOS each (0.84/0.15). The taps sit at 0.95-1.40 V over
-* the corners and the signal, so a PMOS with its gate at VSS keeps 0.35-0.5 V over its threshold (body effect
-* included), while an NMOS at VDD would conduct only at fast (0.35 V of Vgs at slow); the NMOS halves of
-* transmission gates added nothing but leakage, area and half the tree's devices. Five in series are ~40-60 kOhm
-* into a ~0.1 pF buffer gate (tau ~6 ns, inside the 9 us hold); an off device has its gate 0.2-0.9 V above both ends.
+* the corners and the signal, so a PMOS with its gate at VSS keeps an estimated 0.35-0.5 V over its threshold (body
+* effect included), where an NMOS at VDD has 0.35 V of Vgs at slow. Dropping the NMOS halves of the former
+* transmission gates halved the tree's devices and a quarter of every chopped simulation's CPU, but they did help:
+* modes_spike at slow reads 159 uV with this tree and 107 uV with the former one (doc/failures.md, pending).
+* Five in series are an estimated 40-60 kOhm into a ~0.1 pF buffer gate (tau ~6 ns, inside the 9 us hold); an off
+* device has its gate 0.2-0.9 V above both ends.
 .subckt trim_tap_mux2 A B Y S SB VDD VSS
 XPA A S  Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes A while S is low
 XPB B SB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes B while SB is low
