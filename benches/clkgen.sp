@@ -20,9 +20,9 @@ VSE servo_en 0 {vdd}
 X1 clk8k rst_n chop_en servo_en ib p1 p1b p2 p2b srf srfb sen vdd 0 clkgen
 VA a 0 {vcm}
 VB b 0 {vcm+0.4}
-XL1 a a ya yb p1 p1b p2 p2b vdd 0 chopper wn=8 wp=4
-XL2 b b yc yd p1 p1b p2 p2b vdd 0 chopper wn=1 wp=2
-XL3 b b ye yf p1 p1b p2 p2b vdd 0 chopper wn=1 wp=2
+XL1 a a ya yb p1 p1b p2 p2b vdd 0 chopper_in
+XL2 b b yc yd p1 p1b p2 p2b vdd 0 chopper
+XL3 b b ye yf p1 p1b p2 p2b vdd 0 chopper
 XS1 b o1 srf vdd 0 srf_sw
 XS2 b o2 srf vdd 0 srf_sw
 CSEN sen 0 10f

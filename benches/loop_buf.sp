@@ -1,65 +1,99 @@
-loop_buf: srf_buf loop gain at its FB port into the real load, at the core's tap level +-0.15 V, switch tracking and held
-* Row pm_buffer. The unity feedback OUT -> FB is broken at the FB wire by a series voltage source VINJ and a shunt
+loop_buf: srf_buf loop gain and saturation margins at its FB port into the real load, at the tap level +-0.15 V
+* Rows pm_buffer and buf_margin (design review R30). Two circuits share the deck. The static channel of
+* inc/core_loads.sp (choppers held, trim_tap at the typical code, servo absent, no electrode offset) gives the tap
+* level of the corner by a DC solve: the mean of its selected taps TOP and TON. A separate srf_buf (instance XBUF, its
+* nodes prefixed b_) is then driven at that level and 0.15 V either side, the tap's signal swing.
+* pm_buffer: the unity feedback OUT -> FB is broken at the FB wire by a series voltage source VINJ and a shunt
 * current source IINJ into the FB side (Middlebrook double injection, as loop_core): Tv = -V(OUT)/V(FB),
 * Ti = i(VINJ)/(1 - i(VINJ)), T = (Tv Ti - 1)/(Tv + Ti + 2). Both are needed because the FB gate (a few pF) is
 * comparable to the load on OUT when the switch is held, so a voltage injection alone reads T too high at high
 * frequency. The DC loop stays closed through VINJ, and the load on OUT (FB gate, demodulator switch, srf_sw, hold
 * capacitor, 10 pF) is the real one. Held (SRF high) the 10 pF is cut off and the buffer drives only the switch and
-* its own output capacitor.
-* The input sits at the core's tap level of the corner (op_core at +50 mV offset, doc/operating-point.md: 1.10 V tt,
-* 1.21 V slow, 0.95 V fast; the corner is told by its supply) and 0.15 V either side, the tap's signal swing.
-* Loop gain T = -v(out)/v(fb). Prints the worst of the six cases as pm_deg (with its ugf_khz), or exits with
-* status 1 if an operating point or a measurement fails.
-.include "../ip/srf_buf.sp"
-.include "../ip/srf_sw.sp"
-.include "../ip/chopper.sp"
-.param vtap={vdd < 1.7 ? 1.21 : (vdd > 1.9 ? 0.95 : 1.10)} dvin=0 hold=0 vz=0 iz=0
+* its own output capacitor. Prints the worst of the six cases as pm_deg (with its ugf_khz).
+* buf_margin: at each case, |Vds| - |Vds(sat)| of the buffer's nine devices that must stay saturated (tail, pair,
+* top sources, cascodes, output mirror and its cascode; the diodes are saturated by construction), in mV; prints the
+* least as buf_margin_mv. Exits with status 1 if an operating point or a measurement fails.
+.param vos_e=0 vz=0 iz=0 pol=-1 vin_dm=0 vin_cm=0
+.include "../trim/typical_code.spice"
+.include "inc/core_loads.sp"
+.include "inc/servo_off.sp"
 
-VDD vdd 0 {vdd}
-VSS vss 0 0
-VIN in vss {vtap+dvin}
-IIB vdd ib 0.25u
-XBUF in fb out ib vdd vss srf_buf
-VINJ fb out dc 0 ac {vz}
-IINJ 0 fb dc 0 ac {iz}
-
+* THE BUFFER UNDER TEST
+.param vtap=1.1 dvin=0 hold=0 bvz=0 biz=0
+VIN b_in 0 {vtap+dvin}
+IIB vdd b_ib 0.25u
+XBUF b_in b_fb b_out b_ib vdd 0 srf_buf
+VINJ b_fb b_out dc 0 ac {bvz}
+IINJ 0 b_fb dc 0 ac {biz}
 * demodulator held in phase 1, side B is the other buffer (DC only)
-VP1 p1 vss {vdd}
-VP1B p1b vss 0
-VP2 p2 vss 0
-VP2B p2b vss {vdd}
-XDEM out in ya yb p1 p1b p2 p2b vdd vss chopper wn=1 wp=2
-
+VBP1 b_p1 0 {vdd}
+VBP1B b_p1b 0 0
+VBP2 b_p2 0 0
+VBP2B b_p2b 0 {vdd}
+XDEM b_out b_in b_ya b_yb b_p1 b_p1b b_p2 b_p2b vdd 0 chopper
 * spike-removal switches and the next stage
-VSRF srf vss {hold*vdd}
-XSWA ya outp srf vdd vss srf_sw
-XSWB yb outn srf vdd vss srf_sw
-CLP outp vss 10p
-CLN outn vss 10p
+VBSRF b_srf 0 {hold*vdd}
+XSWA b_ya b_outp b_srf vdd 0 srf_sw
+XSWB b_yb b_outn b_srf vdd 0 srf_sw
+CBLP b_outp 0 10p
+CBLN b_outn 0 10p
 
 .control
 set num_threads=1
+* running worsts, made before the first analysis so that every plot sees them
 let pmmin = 1000
 let ugfmin = 0
+let mgmin = 1
+* tap level of the corner: the static channel's selected taps
+op
+let vt = (v(top) + v(ton))/2
+echo "tap_level_v = $&vt"
+alterparam vtap = $&vt
 foreach dv -0.15 0 0.15
   foreach h 0 1
     alterparam dvin = $dv
     alterparam hold = $h
+    alterparam bvz = 0
+    alterparam biz = 0
     reset
     op
-    let vos = abs(v(out) - v(in))
+    let vos = abs(v(b_out) - v(b_in))
     if vos > 0.01
       echo "loop_buf: operating point failed at dvin = $dv, hold = $h: out - in = $&vos V"
       quit 1
     end
-    alterparam vz = 1
-    alterparam iz = 0
+* saturation margins, least of the nine
+    let mg = 1
+    let md = abs(@m.xbuf.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+    let mg = (mg + md - abs(mg - md))/2
+    let md = abs(@m.xbuf.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+    let mg = (mg + md - abs(mg - md))/2
+    let md = abs(@m.xbuf.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+    let mg = (mg + md - abs(mg - md))/2
+    let md = abs(@m.xbuf.xms1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xms1.msky130_fd_pr__pfet_01v8[vdsat])
+    let mg = (mg + md - abs(mg - md))/2
+    let md = abs(@m.xbuf.xms2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xms2.msky130_fd_pr__pfet_01v8[vdsat])
+    let mg = (mg + md - abs(mg - md))/2
+    let md = abs(@m.xbuf.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+    let mg = (mg + md - abs(mg - md))/2
+    let md = abs(@m.xbuf.xmc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xmc2.msky130_fd_pr__pfet_01v8[vdsat])
+    let mg = (mg + md - abs(mg - md))/2
+    let md = abs(@m.xbuf.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+    let mg = (mg + md - abs(mg - md))/2
+    let md = abs(@m.xbuf.xmn2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmn2c.msky130_fd_pr__nfet_01v8[vdsat])
+    let mg = (mg + md - abs(mg - md))/2
+    let mgmv = 1000*mg
+    echo "case dvin = $dv hold = $h: least margin $&mgmv mV"
+    let mgmin = (mgmin + mg - abs(mgmin - mg))/2
+* loop gain
+    alterparam bvz = 1
+    alterparam biz = 0
     reset
     ac dec 100 10 1g
-    let tv = -v(out)/v(fb)
+    let tv = -v(b_out)/v(b_fb)
     set tvplot = $curplot
-    alterparam vz = 0
-    alterparam iz = 1
+    alterparam bvz = 0
+    alterparam biz = 1
     reset
     ac dec 100 10 1g
     let ia = i(vinj)
@@ -89,5 +123,7 @@ foreach dv -0.15 0 0.15
 end
 echo "pm_deg = $&pmmin"
 echo "ugf_khz = $&ugfmin"
+let mgmv = 1000*mgmin
+echo "buf_margin_mv = $&mgmv"
 .endc
 .end

@@ -26,7 +26,7 @@ VZP gfp yp dc 0 ac {vz*kp}
 VZN gfn yn dc 0 ac {vz*kn}
 IZP 0 gfp dc 0 ac {iz*kp}
 IZN 0 gfn dc 0 ac {iz*kn}
-XCHF iop ion sop son p1 p1b p2 p2b vdd 0 chopper wn=1 wp=2
+XCHF iop ion sop son p1 p1b p2 p2b vdd 0 chopper
 VP1 p1 0 {vdd}
 VP1B p1b 0 0
 VP2 p2 0 0

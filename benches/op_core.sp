@@ -12,7 +12,7 @@ op_core: operating point of the core at each corner, with the drain-source margi
 .include "inc/core_loads.sp"
 .include "inc/op_probes.sp"
 * The servo enabled (SEN = VDD): servo_gm1 on the outputs holds the pins' common mode as in the channel, and a DC
-* holder on C_S (a source behind 1e15 H) sets Vc. The bench sweeps Vc and takes the value that nulls OUTP - OUTN,
+* holder on C_S (a source behind 1e15 H) sets Vc. The bench searches Vc for the value that nulls OUTP - OUTN,
 * as the servo does when settled. The closed servo's own DC solution is not used here: at fast it had a second
 * solution with the core off (doc/failures.md).
 VSEN sen 0 {vdd}
@@ -29,14 +29,18 @@ set num_threads=1
 * find the servo's settled input for +50 mV of electrode offset, then the operating point there
 alterparam vos_e=50m
 reset
-dc vfc -0.7 0.7 0.02
-let vo = v(outp)-v(outn)
-meas dc vcs0 when vo=0 cross=1
-echo "vcs_null_v = $&vcs0"
-alter vfc dc = $&vcs0
+* the Vc that nulls OUTP - OUTN: false position on it in [-0.7, 0.7] V, stopped at 10 uV (inc/vc_search.sp)
+set lo = -0.7
+set hi = 0.7
+set tag = null
+set vc_qty = "v(outp)-v(outn)"
+set vc_tol = 10e-6
+.include "inc/vc_search.sp"
+echo "vcs_null_v = $mid"
+alter vfc dc = $mid
 op
-* the null is read by interpolation between sweep points: the figures stand only where the output really is nulled
-* (|OUTP - OUTN| < 5 mV, i.e. < 0.5 mV at the input against the 50 mV offset); a failed meas leaves Vc at 0 and fails
+* the figures stand only where the output really is nulled (|OUTP - OUTN| < 5 mV, i.e. < 0.5 mV at the input against
+* the 50 mV offset); a search that found no sign change or stopped short leaves a residual that fails
 let vres = 1000*abs(v(outp)-v(outn))
 echo "null_residual_mv = $&vres"
 let vs_p = v(sp)

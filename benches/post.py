@@ -392,6 +392,7 @@ def _spike(t, vo, srf, th, edge, tchop):
 # SERVO HOLD OVER 1 S AND RE-ENABLE
 # the keeper takes the pins from the bench's preset level to its own within a few ms, so the 1 s is read from 10 ms
 HOLD_CM_FROM, HOLD_CM_TO = 10e-3, 1.01
+REENABLE_OFFSETS = ("0", "p", "m")   # electrode offset 0, +50 and -50 mV, C_S preset to its settled Vc
 REENABLE_RELEASE = {"long": 1.0, "short": 1e-3}   # RST_N release of the two runs of each preset
 REENABLE_FROM = 0.1e-3      # held from here (the preset ends at 10 us) to the release
 REENABLE_SEN_BY = 50e-6     # SEN must rise within this of the release (first clock edge 20 us after it)
@@ -439,7 +440,8 @@ def servo_hold_cm(records):
 
 
 def _reenable_output(d, label, release):
-    """Mean OUTP - OUTN over REENABLE_PERIODS chopping periods, REENABLE_SKIP periods after SEN rises."""
+    """Mean OUTP - OUTN over REENABLE_PERIODS chopping periods, REENABLE_SKIP periods after SEN rises, and the
+    number of clock beats checked from the release to the end of the record (the part that chops)."""
     level = _held_until(d, label, REENABLE_FROM, release - 1e-6)
     t = d["time"].real
     sen = d["v(x1.sen)"].real
@@ -451,21 +453,27 @@ def _reenable_output(d, label, release):
     w = (t >= t0) & (t <= t1)
     if t[-1] >= t1 * (1 - 1e-9) and sen[w].min() < level:
         raise MeasureError(f"{label}: SEN falls again inside the read window")
-    return period_mean(t, _diff(d, "v(outp)", "v(outn)"), t0, 1 / FCHOP, REENABLE_PERIODS)
+    out = period_mean(t, _diff(d, "v(outp)", "v(outn)"), t0, 1 / FCHOP, REENABLE_PERIODS)
+    return out, clock_check(d, release, t[-1], label)
 
 
 def servo_reenable(records):
-    """Differential output step when SEN returns after a 1 s hold: for each C_S preset, the output read after the
-    release at 1 s less the same after the release at 1 ms. step_mv is the largest magnitude."""
+    """Differential output step when SEN returns after a 1 s hold: for each electrode offset, from C_S at its settled
+    Vc, the output read after the release at 1 s less the same after the release at 1 ms. step_mv is the largest
+    magnitude; clock_beats counts the beats that the clock check passed over the six records."""
     f = {}
     steps = []
-    for name in HOLD_PRESETS:
-        out = {run: _reenable_output(records[(name, run)], f"servo_reenable {name} {run}", release)
-               for run, release in REENABLE_RELEASE.items()}
+    beats = 0
+    for name in REENABLE_OFFSETS:
+        out = {}
+        for run, release in REENABLE_RELEASE.items():
+            out[run], n = _reenable_output(records[(name, run)], f"servo_reenable {name} {run}", release)
+            beats += n
         steps.append(out["long"] - out["short"])
         f[f"step_{name}_mv"] = 1e3 * steps[-1]
         f[f"out_{name}_mv"] = 1e3 * out["short"]
     f["step_mv"] = 1e3 * max(abs(x) for x in steps)
+    f["clock_beats"] = beats
     return f
 
 
@@ -514,7 +522,7 @@ def main(argv):
             f = servo_hold_cm({name: _rec(bench, f"servo_hold_cm_{name}.raw") for name in HOLD_PRESETS})
         elif bench == "servo_reenable":
             f = servo_reenable({(name, run): _rec(bench, f"servo_reenable_{name}_{run}.raw")
-                                for name in HOLD_PRESETS for run in REENABLE_RELEASE})
+                                for name in REENABLE_OFFSETS for run in REENABLE_RELEASE})
         else:
             f = {"channel": channel, "offset": offset, "linearity": linearity, "startup": startup,
                  "clkgen": clkgen, "modes": modes}[bench](_rec(bench))

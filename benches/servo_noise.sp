@@ -1,7 +1,7 @@
 servo_noise: the DC servo's noise referred to the input at 10 Hz, at 0 and +-50 mV of electrode offset
 * Own rows servo_noise (Vc = 0), servo_noise_offset (+-50 mV, worse polarity), servo_gout and op_margin_servo.
 * Two circuits share the deck. The static channel of inc/core_loads.sp with its servo and a DC holder on C_S (as in
-* loop_servo) finds, for each electrode offset, the settled Vc by a bisection on the holder's current, and the S and
+* loop_servo) finds, for each electrode offset, the settled Vc by a search on the holder's current, and the S and
 * output levels there. A second servo (servo_gm1, C_S with 20 pF a pin, servo_gm2 and the feedback chopper held in
 * phase 1) is then set to those levels: its inputs at the channel's outputs, its C_S holder at the settled Vc (0 for
 * the Vc = 0 row) and its outputs into sources at the S levels. Its bias currents are the bias block's nominal
@@ -41,7 +41,7 @@ CPNB csnb 0 20p
 LFCB cspb csxb 1e15
 VFCB csxb csnb dc 0
 XG2B cspb csnb iopb ionb sen ib2 vdd 0 servo_gm2
-XCHFB iopb ionb sopb sonb p1 p1b p2 p2b vdd 0 chopper wn=1 wp=2
+XCHFB iopb ionb sopb sonb p1 p1b p2 p2b vdd 0 chopper
 VSPB sopb 0 {vcm+0.5}
 VSNB sonb 0 {vcm+0.5}
 HPB opb 0 VSPB 0.5
@@ -72,38 +72,12 @@ foreach k 0 1 2
   end
   reset
 
-* settled Vc: bisection for I(VFC) = 0, 18 steps (2 uV)
-  alter vfc dc=$lo
-  op
-  let s = i(vfc)
-  set slo = "$&s"
-  alter vfc dc=$hi
-  op
-  let s = i(vfc)*($slo)
-  if s > 0
-    echo "vc search at $tag: no sign change of I(VFC) in [$lo, $hi]"
-    quit 1
-  end
-  repeat 18
-    let m = ($lo + $hi)/2
-    set mid = "$&m"
-    alter vfc dc=$mid
-    op
-    let s = i(vfc)*($slo)
-    if s > 0
-      set lo = "$mid"
-    else
-      set hi = "$mid"
-    end
-  end
-  alter vfc dc=$mid
-  op
-  let ires = abs(i(vfc))
+* settled Vc: I(VFC) = 0 by false position (inc/vc_search.sp, as loop_servo), then |I(VFC)| < 1 nA required
+.include "inc/vc_search.sp"
   if ires > 1n
     echo "vc search at $tag: |I(VFC)| = $&ires A at the point found, not settled"
     quit 1
   end
-  echo "vc_$tag = $mid"
 
 * the servo under test at the channel's levels
   let lsp = v(sp)

@@ -1,7 +1,7 @@
 servo_range: the chopped channel with 50 mV of electrode offset, C_S preset to its settled voltage, 1 mV 40 Hz tone
 * Own row servo_range. As benches/channel.sp (whole channel, chopping on, typical trim code, servo on), with the
 * electrode offset of the worse polarity (the larger settled |Vc| of +-50 mV) and C_S preset to the servo's settled
-* Vc there. Both settled points are found first with the tone off (inc/servo_settle.sp), +50 mV from Vc = 0 and
+* Vc there. Both settled points are found first with the tone off (inc/servo_settle.sp), +50 mV from Vc = 0.4 V and
 * -50 mV from the mirror of the first. Figures as the channel bench (benches/post.py channel): gain of the 40 Hz
 * tone over one whole period from 2 ms, and the VDD current over that period.
 .param tone_dm=0 tone_cm=0 ftone=40 vos_e=50m chop_en=1 servo_en=1 t_rst=10u ac_dm=0 ac_cm=0
@@ -16,9 +16,11 @@ servo_range: the chopped channel with 50 mV of electrode offset, C_S preset to i
 set num_threads=1
 
 * SETTLED SERVO AT +50 AND -50 MV
+* first trial at 8 x the offset, where servo_gm2 about cancels it (loop_servo brackets the static channel's Vc the
+* same way), the pins' midpoint 0.2 V below 1.3 V, as servo_gm1's CMFB holds the higher pin; the runs then solve both
 alterparam vos_e = 50m
-set vc = 0
-set cm = 1.3
+set vc = 0.4
+set cm = 1.1
 set tag = p50
 .include "inc/servo_settle.sp"
 set vc_p50 = "$vc"

@@ -1,9 +1,8 @@
 * gimchopina: chopper-stabilised current-feedback instrumentation amplifier, one channel (top level).
 .subckt gimchopina VDD VSS INP INN OUTP OUTN CSP CSN IBIAS CLK8K RST_N CHOP_EN SERVO_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-* input chopper: at 0.7 V and 1.62 V, 0 C only the NMOS conducts (body effect leaves it ~0.1 V of overdrive), so
-* wn=8 keeps its Ron near 1 kOhm at slow; its charge injection lands inside the SRF hold
-XCHI INP INN GP GN P1 P1B P2 P2B VDD VSS chopper wn=8 wp=4
+* input chopper (its own leaf, NMOS 8/0.15 for ~1 kOhm at slow; sizes and reasons in ip/chopper_in.sp)
+XCHI INP INN GP GN P1 P1B P2 P2B VDD VSS chopper_in
 * core; the voltage-feedback drains FPD/FND join the string ends FP/FN here (the loop-break port pair)
 XCORE GP GN SP SN FP FN FP FN
 + TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31
@@ -15,16 +14,16 @@ XTRIM TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16
 * spike-removal buffers, unity gain (FB wired to OUT here: the stability bench breaks this wire)
 XBUFP TOP BOP BOP IBBP VDD VSS srf_buf
 XBUFN TON BON BON IBBN VDD VSS srf_buf
-* demodulator: wn=1 wp=2 (~2 kOhm into 12 pF: 24 ns, far inside the 112 us track window)
-XCHD BOP BON DP DN P1 P1B P2 P2B VDD VSS chopper wn=1 wp=2
+* demodulator: ip/chopper, NMOS 1/0.15 and PMOS 2/0.15 (~2 kOhm into 12 pF: 24 ns, far inside the 112 us track window)
+XCHD BOP BON DP DN P1 P1B P2 P2B VDD VSS chopper
 XSWP DP OUTP SRF VDD VSS srf_sw
 XSWN DN OUTN SRF VDD VSS srf_sw
 * DC servo. Loop sign: OUTP-OUTN > 0 makes CSP-CSN rise, which sources current out of IOP into S+ in phase 1 (S- in
 * phase 2); that current leaves through RL2 and pulls the tap, and so the output, back down in both phases.
 XG1 OUTP OUTN CSP CSN SEN IBG1 VDD VSS servo_gm1
 XG2 CSP CSN IOP ION SEN IBG2 VDD VSS servo_gm2
-* feedback chopper: wn=1 wp=2 (carries a few uA into the low-impedance S nodes)
-XCHF IOP ION SP SN P1 P1B P2 P2B VDD VSS chopper wn=1 wp=2
+* feedback chopper: ip/chopper as the demodulator (carries a few uA into the low-impedance S nodes)
+XCHF IOP ION SP SN P1 P1B P2 P2B VDD VSS chopper
 XCK CLK8K RST_N CHOP_EN SERVO_EN IBCK P1 P1B P2 P2B SRF SRFB SEN VDD VSS clkgen
 XBIAS IBIAS IBN IBP IREF IBBP IBBN IBG1 IBG2 IBCK VDD VSS bias
 * wire load estimates between blocks (~0.2 fF/um of minimum metal over ~100-300 um runs)

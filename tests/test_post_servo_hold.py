@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model.measure import MeasureError
+from test_post import clock
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 _spec = importlib.util.spec_from_file_location("post", os.path.join(ROOT, "benches", "post.py"))
@@ -56,21 +57,23 @@ def test_hold_cm_wrong_preset_fails():
         post.servo_hold_cm(recs)
 
 
-def reenable_record(release, out_after, sen_delay=20.2e-6, span=1.6e-3, sen_rises=True):
+def reenable_record(release, out_after, sen_delay=20.2e-6, span=1.6e-3, sen_rises=True, **clock_faults):
     t = np.concatenate((np.linspace(0, release, 2001)[:-1], release + np.arange(0, span, 0.5e-6)))
     t_sen = release + sen_delay
     sen = np.where((t >= t_sen) & sen_rises, VDD, 0.0)
     ripple = 0.01 * np.sign(np.sin(2 * np.pi * 4000 * (t - t_sen)))   # whole periods average it out
     vo = np.where(t >= t_sen, out_after + ripple, 0.3)
     return {"time": t, "v(outp)": 1.1 + vo / 2, "v(outn)": 1.1 - vo / 2, "v(csp)": 1.3 + 0 * t,
-            "v(csn)": 1.3 + 0 * t, "v(x1.p1)": np.where(t < release, VDD, 0.0), "v(x1.sen)": sen}
+            "v(csn)": 1.3 + 0 * t, "v(x1.sen)": sen, **clock(t, first=release + 20e-6, **clock_faults)}
 
 
-def reenable_records(steps, **kw):
+def reenable_records(steps, faults=None, **kw):
     recs = {}
     for name, step in steps.items():
         recs[(name, "short")] = reenable_record(1e-3, -0.014, **kw)
         recs[(name, "long")] = reenable_record(1.0, -0.014 + step, **kw)
+    for key, fault in (faults or {}).items():
+        recs[key] = reenable_record(1.0 if key[1] == "long" else 1e-3, -0.014 + steps[key[0]], **fault)
     return recs
 
 
@@ -80,6 +83,19 @@ def test_reenable_known_step_sign_and_worst_magnitude():
         assert abs(f["step_mv"] - 0.7) < 0.01
         assert abs(f["step_p_mv"] - 1e3 * steps["p"]) < 0.01
         assert abs(f["out_p_mv"] + 14.0) < 0.05
+        assert f["clock_beats"] == 6 * 13              # beats at 20, 145 ... 1520 us after each release
+
+
+def test_reenable_clock_check_after_the_release():
+    steps = {"0": 0.0, "p": 0.0, "m": 0.0}
+    with pytest.raises(MeasureError, match="P1 edges"):
+        post.servo_reenable(reenable_records(steps, faults={("m", "long"): {"drop_p1": 3}}))
+    with pytest.raises(MeasureError, match="SRF"):
+        post.servo_reenable(reenable_records(steps, faults={("0", "short"): {"extra_srf": 10}}))
+    recs = reenable_records(steps)
+    del recs[("p", "short")]["v(x1.srf)"]
+    with pytest.raises(KeyError):
+        post.servo_reenable(recs)
 
 
 def test_reenable_without_sen_fails():

@@ -22,10 +22,10 @@ END = "<!-- end of figure table -->"
 SOURCE = {
     "channel": "extracted", "servo_range": "extracted", "cmrr_chop": "extracted", "offset": "extracted",
     "linearity": "extracted", "servo_supply": "extracted", "servo_chop": "extracted", "startup": "extracted",
-    "op_core": "extracted", "loop_servo": "extracted", "servo_recover": "extracted", "cmrr": "extracted",
+    "op_core": "extracted", "gain_offset": "extracted", "loop_servo": "extracted", "servo_recover": "extracted", "cmrr": "extracted",
     "noise": "extracted", "loop_core": "extracted", "loop_cmfb": "extracted", "model_trim": "extracted",
     "modes": "extracted", "servo_hold": "extracted", "servo_hold_cm": "extracted", "servo_reenable": "extracted",
-    "loop_buf": "schematic", "loop_g1cm": "schematic", "loop_gm2": "schematic", "servo_noise": "schematic",
+    "loop_buf": "extracted", "loop_g1cm": "schematic", "loop_gm2": "schematic", "servo_noise": "schematic",
     "clkgen": "schematic",
     "model": "model and extracted",
     "logic": "Icarus", "flow": "OpenROAD",

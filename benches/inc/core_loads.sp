@@ -30,7 +30,7 @@ VT1 trim1 0 {tb1*vdd}
 VT2 trim2 0 {tb2*vdd}
 VT3 trim3 0 {tb3*vdd}
 VT4 trim4 0 {tb4*vdd}
-XCHI inp inn gp gn p1 p1b p2 p2b vdd 0 chopper wn=8 wp=4
+XCHI inp inn gp gn p1 p1b p2 p2b vdd 0 chopper_in
 XCORE gp gn sp sn fp fn fpd fnd
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31
@@ -44,13 +44,13 @@ XTRIM tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16
 + top ton trim0 trim1 trim2 trim3 trim4 vdd 0 trim_tap
 XBUFP top bop bop ibbp vdd 0 srf_buf
 XBUFN ton bon bon ibbn vdd 0 srf_buf
-XCHD bop bon dp dn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=2
+XCHD bop bon dp dn p1 p1b p2 p2b vdd 0 chopper
 XSWP dp outp srf vdd 0 srf_sw
 XSWN dn outn srf vdd 0 srf_sw
 CLP outp 0 10p
 CLN outn 0 10p
 * the servo's feedback chopper on S+/S- (held) and the bias block; the including deck closes IOP/ION and the
 * servo and clkgen bias pins (inc/servo_off.sp, or the servo itself)
-XCHF iop ion sp sn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=2
+XCHF iop ion sp sn p1 p1b p2 p2b vdd 0 chopper
 XBIAS ibias ibn ibp iref ibbp ibbn ibg1 ibg2 ibck vdd 0 bias
 VLCK ibck 0 0.6

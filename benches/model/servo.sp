@@ -50,7 +50,7 @@ VFC cs2p cs2n dc 0 ac 1
 CP2 cs2p 0 20p
 CN2 cs2n 0 20p
 XG2 cs2p cs2n iop ion sen ibg2 vdd 0 servo_gm2
-XCHF iop ion sop son p1 p1b p2 p2b vdd 0 chopper wn=1 wp=2
+XCHF iop ion sop son p1 p1b p2 p2b vdd 0 chopper
 VP1 p1 0 {vdd}
 VP1B p1b 0 0
 VP2 p2 0 0

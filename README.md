@@ -129,7 +129,7 @@ servo_noise and servo_reenable right after servo_range would shorten the tail by
 
 | folder | what |
 |---|---|
-| ip/ | one leaf block a file (chopper, ina_core, trim_tap, srf_buf, srf_sw, servo_gm1, servo_gm2, clkgen, bias) and the top level gimchopina.sp |
+| ip/ | one leaf block a file (chopper_in, chopper, ina_core, trim_tap, srf_buf, srf_sw, servo_gm1, servo_gm2, clkgen, bias) and the top level gimchopina.sp |
 | layout/ | ina_core.py, the klayout.db script that draws the core, and plot.py, its picture |
 | rtl/ | gim_ctrl.sv, the configuration register, and its Icarus testbenches (rtl/tb/) |
 | flow/ | the stock OpenROAD flow script of gim_ctrl on sky130hd (flow.py, config.mk, constraint.sdc) |

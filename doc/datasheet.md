@@ -55,7 +55,7 @@ sets the in-band figure, which is then about six times larger. The servo rows st
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | electrode inputs, common mode 0.7 V, through the electrode impedance (10 kΩ in the benches) |
-| OUTP, OUTN | analog out | outputs, common mode 0.95 to 1.25 V over the corners, for a 10 pF load each |
+| OUTP, OUTN | analog out | outputs, common mode at the selected tap, 1.05 to 1.25 V over the corners (1.053 / 1.170 / 1.252 V at fast / tt / slow, bench loop_buf's DC solve, schematic leaves and extracted core), for a 10 pF load each |
 | CSP, CSN | analog | servo capacitor, one 1 µF between the pins (off-chip, up to 20 pF of pad and board to ground) |
 | IBIAS | bias | 1 µA into the pin |
 | CLK8K | digital in | 8 kHz clock, 50 % duty, CMOS levels (Schmitt input) |
@@ -225,9 +225,10 @@ centroid, and the RL1 and RL2 units are interdigitated in two rows.
 
 | block | ports | bias | VDD current (tt) |
 |---|---|---|---|
-| chopper | A, B in; YA, YB out; P1, P1B, P2, P2B phases | none | none (static CMOS) |
+| chopper_in | A, B in (the electrodes); YA, YB out (the core's gates); P1, P1B, P2, P2B phases | none | none (static CMOS; NMOS 8/0.15, PMOS 4/0.15) |
+| chopper | A, B in; YA, YB out; P1, P1B, P2, P2B phases (the demodulator and the feedback chopper) | none | none (static CMOS; NMOS 1/0.15, PMOS 2/0.15) |
 | ina_core | GP, GN gates; SP, SN RL1 ends (servo current in); FP, FN string ends and FPD, FND feedback drains (joined at the top level); TP0..TP31, TN0..TN31 taps | IBN 1 µA in, IBP 1 µA out, IREF 0.75 µA in | about 16 µA |
-| trim_tap | TP0..TP31, TN0..TN31 taps in; OP, ON out; TRIM0..TRIM4 | none | none (static CMOS select logic, PMOS switches) |
+| trim_tap | TP0..TP31, TN0..TN31 taps in; OP, ON out; TRIM0..TRIM4 | none | none (static CMOS select logic, low-threshold PMOS switches) |
 | srf_buf | IN, FB (wired to OUT at the top level), OUT | IB 0.25 µA in | 2 × I_top (1.45 to 1.58 µA each) plus 0.125 µA |
 | srf_sw | IN, OUT, SRF (high = hold) | none | none |
 | servo_gm1 | INP, INN from the outputs; CSP, CSN current out; SEN | IB 0.25 µA in | about 0.7 µA |

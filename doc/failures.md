@@ -198,6 +198,23 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
      tops exceed the pair's largest current (about 0.55 µA a side against 0.5), so that no side starves and the pair's
      sources no longer depend on the pins, with the sinks kept running into DM while SEN is low. Open
      (signoff/pending).
+  3. Tops larger than the pair's largest current: 11 top units a side (0.55 µA against the 0.5 µA of a fully
+     steered side), the extra 0.25 µA a side taken by fixed sinks (ten units, cut by series switches with SEN low so
+     that their gate stays biased), the CMFB's sinks left at 50 nA (the same 0.3 µA on six times larger CMFB sinks had
+     left pm_gm1_cmfb at 13–18°), DM's diodes at 24 copies. A scratch deck (the static channel at slow with 10 mV at
+     the input, the SRF switch pulsed, SEN raised 0.3 µs into a hold) read the held outputs' kick at enable as
+     0.08 mV against 2.8 mV, and pm_gm1_cmfb, servo_noise, servo_hold, servo_hold_cm, loop_servo and op_core moved
+     little (servo_recover fell from 5.8 to 1.7 s). But the output branches now carry 0.3 µA, so the integrator's
+     current limit is about five times larger, and within modes' read windows the servo now moves the output: modes
+     read spike 149 / 149 / 144 µV and step 132 / 137 / 123 µV (tt / slow / fast; `signoff sim`, the step row
+     failing too), against 76 / 159 / 78 and 34 / 46 / 36. Not taken; servo_gm1 is as before.
+  The PMOS tree of trim_tap with low-threshold devices (pfet_01v8_lvt, 0.84/0.35; `signoff sim` of modes with only
+  ip/trim_tap.sp changed) reads modes_spike 70.1 / 123.4 / 75.3 µV at tt / slow / fast, against 76.2 / 159 / 78.4
+  with 0.84/0.15 standard devices (107 at slow with the former CMOS tree), and modes_step 34.1 / 45.8 / 35.5 µV.
+  Twice the width (1.68/0.35) read 117.0 µV at slow; not taken, for the extra load on the taps (design review R28).
+  Taken: trim_tap's tree is now of low-threshold PMOS 0.84/0.35. Slow still misses the 100 µV (pending). The longer devices
+  load the taps a little more: pm_cmfb 54.2 / 52.4 / 56.7° (tt / slow / fast, `signoff sim`) against 55.6 / 53.7 /
+  57.7° in the CI run of fee65f2; model_trim at tt still picks code 16 (10.016).
 - **modes stopped at fast with "time reversal in Icarus Shim VPI"** at 1.530 ms, on a CLK8K edge, since the quiet
   servo. The record itself was whole: ngspice finished it, and the deck's log check (a grep for error lines) took the
   shim's message as a failure. The shim prints it when ngspice rejects a step after the input bridge has passed an
@@ -259,8 +276,8 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   (107; pending already). An A/B at slow with only ip/trim_tap.sp put back to the CMOS tree gave 106.9 µV, so the
   PMOS tree itself costs the SERVO_EN re-enable about 50 µV there. Why was not traced; an untested guess is that the
   taps dip at the enable and the PMOS switches, with less overdrive at a lower tap, settle the buffer gate more
-  slowly than transmission gates whose NMOS then turns on. The tree was kept for the CI time; low-threshold PMOS or
-  wider switches are the next things to try against this row.
+  slowly than transmission gates whose NMOS then turns on. The tree was kept for the CI time; its switches are
+  low-threshold PMOS since (modes_spike 123 µV at slow, below under servo_gm1).
 
 ## Benches and tools
 
@@ -293,7 +310,17 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   outside the commit), the record with C_S at +0.4 V and +50 mV, released at 1 s, was refused: P1 fell and rose again
   ~270 µs after the release. With the 10 µs print step the simulator crossed a rising CLK8K edge in one ~80 ns step.
   A minbreak setting and a comb at the clock edges did not help; a 0.5 µs print step did at tt (all six records,
-  78 beats, step_mv 0.547). The committed bench still has the 10 µs step and no check (signoff/pending, servo-levels).
+  78 beats, step_mv 0.547). The bench now solves the settled Vc in the deck and checks the clock; `signoff sim` at
+  slow passed (0.576 mV, 78 beats), but at fast the 0 mV record released at 1 s was refused the same way with the
+  0.5 µs step. Cause, from reruns of those records with clkgen's nodes saved: the simulator took one rising CLK8K
+  edge in a single 60–80 ns step, past the end of the clock's 20 ns ramp, and within that step the divider flop's
+  master and slave both flipped with dclk still low. The ramp's end was missing from the breakpoints there: near 1 s
+  the pulse source did not always keep it (at 1 ms it did), and with the bench's 5 ms largest step ngspice also merges
+  breakpoints closer than 250 ns (5e-5 of the largest step). Tried: a 0.2 ms largest step alone (a scratch rerun of
+  one fast record passed; the whole bench then failed at slow and at fast on other records), and with it the bench's
+  2 µs comb moved 0.25 µs off its grid (tt and fast passed, slow failed on its 0 mV record). Fix: a PWL source puts breakpoints at absolute times 20 ns before and 20 and 40 ns
+  after every CLK8K edge of the 13 periods after the release, and the records take 0.2 ms as their largest step so
+  that none is merged; the slow record that had failed passed its clock check so (4 beats over 0.4 ms).
 - **cmrr_chop in one record read lower on two samples.** With C_S preset at each sample's settled Vc the servo's
   drift no longer fills the 50 Hz bin, but what is left is no longer subtracted either: 87.7 and 96.1 dB on samples
   2 and 5 (tt), within ~8 dB of the floor from the 100–300 Hz bins of the same window. A stretch row; the solve's
@@ -314,3 +341,19 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   (22 % faster, but it moved a sample's offset from 1.22 to 1.67 µV), looser reltol or vntol, Gear integration
   (more steps), a 5 µs largest step (16 % fewer steps; not taken: it would change every chopped figure's numerics,
   and the rows were not rerun with it).
+- **CI of fee65f2 took 86 min** (clean clone, idle machine), over the 60-minute bound. The chopped transients cost
+  ~55 s of CPU a simulated ms, almost all of it at the clock edges: 0.3 ms of the offset deck at tt took 6,787
+  Newton iterations on 754 time points, and the same deck with CLK8K held 466 on 207 (the ~190 points of a clock
+  period: ~50 at the 2 µs largest step, the rest within a few µs of the CLK8K edges, the end of the SRF pulse and
+  the breakpoint comb). Swapping servo_gm1 and servo_gm2 back to their dd516cc versions moved the count by less than
+  the scatter between runs (0.5 ms of channel and offset), and ngspice's itl4 changed nothing. The DC benches spent
+  their time elsewhere: every operating point of the channel with its servo needs dynamic gmin stepping (~8 s), and
+  op_core swept Vc over 71 points (9–10 min a corner) and servo_noise bisected it in 20 solves an offset (10–13 min).
+  Fixes, none of which changes a row's measurement: inc/vc_search.sp takes the quantity and stop as settings, op_core
+  finds its null by it (OUTP - OUTN within 10 µV; 50 s at tt, op_margin 64.6501 mV as before) and servo_noise its
+  settled Vc (4.5–5.7 min; vn_nv 39.77 at tt as before, gout_us 0.301 against 0.306 µS, the 1 mV steps' figure
+  moving with the operating point's own convergence); servo_range and servo_reenable take their first trial of the
+  +50 mV settle at 8 × the offset, where servo_gm2 about cancels it, instead of 0 V (servo_range at tt: 6 settle runs
+  in all instead of 7); and the project's rows are ordered with the long benches first (servo_range, modes,
+  servo_reenable), since the sign-off tool starts the own rows' benches in the order of the rows. The chopped
+  transients themselves are not made cheaper here.
