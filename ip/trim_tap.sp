@@ -3,16 +3,16 @@
 * 31 selects tap 31 (highest gain). The selected tap drives only a buffer gate, so no signal current flows
 * through the switches and their on-resistance (tens of % over corners) cannot move the gain (architecture, Trim).
 
-* one two-way mux: S=0 passes A, S=1 passes B, with one low-threshold PMOS each (pfet_01v8_lvt 0.84/0.35, its least
-* length). The taps sit at 0.95-1.40 V over the corners and the signal, so a PMOS with its gate at VSS conducts at
-* every tap level and corner, where an NMOS at VDD had 0.35 V of Vgs at slow. Dropping the NMOS halves of the former
-* transmission gates halved the tree's devices and a quarter of every chopped simulation's CPU, but they had helped
-* modes_spike at slow (107 uV with them, 159 uV with 0.84/0.15 standard PMOS alone); the low-threshold devices give
-* 123 / 70 / 75 uV (slow / tt / fast; doc/failures.md, pending). Five in series into a ~0.1 pF buffer gate settle
-* within ns, inside the 9 us hold (an estimate); an off device has its gate 0.2-0.9 V above both ends.
+* one two-way mux: S=0 passes A, S=1 passes B, with one PMOS each (0.84/0.15). The taps sit at 0.95-1.40 V over
+* the corners and the signal, so a PMOS with its gate at VSS keeps an estimated 0.35-0.5 V over its threshold (body
+* effect included), where an NMOS at VDD has 0.35 V of Vgs at slow. Dropping the NMOS halves of the former
+* transmission gates halved the tree's devices and a quarter of every chopped simulation's CPU, but they did help:
+* modes_spike at slow reads 159 uV with this tree and 107 uV with the former one (doc/failures.md, pending).
+* Five in series are an estimated 40-60 kOhm into a ~0.1 pF buffer gate (tau ~6 ns, inside the 9 us hold); an off
+* device has its gate 0.2-0.9 V above both ends.
 .subckt trim_tap_mux2 A B Y S SB VDD VSS
-XPA A S  Y VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes A while S is low
-XPB B SB Y VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes B while SB is low
+XPA A S  Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes A while S is low
+XPB B SB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes B while SB is low
 .ends trim_tap_mux2
 
 * inverter for the select complements: NMOS 0.42/0.15, PMOS 0.84/0.15 (drives 31 PMOS gates, ~15 fF; static)

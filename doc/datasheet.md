@@ -228,7 +228,7 @@ centroid, and the RL1 and RL2 units are interdigitated in two rows.
 | chopper_in | A, B in (the electrodes); YA, YB out (the core's gates); P1, P1B, P2, P2B phases | none | none (static CMOS; NMOS 8/0.15, PMOS 4/0.15) |
 | chopper | A, B in; YA, YB out; P1, P1B, P2, P2B phases (the demodulator and the feedback chopper) | none | none (static CMOS; NMOS 1/0.15, PMOS 2/0.15) |
 | ina_core | GP, GN gates; SP, SN RL1 ends (servo current in); FP, FN string ends and FPD, FND feedback drains (joined at the top level); TP0..TP31, TN0..TN31 taps | IBN 1 µA in, IBP 1 µA out, IREF 0.75 µA in | about 16 µA |
-| trim_tap | TP0..TP31, TN0..TN31 taps in; OP, ON out; TRIM0..TRIM4 | none | none (static CMOS select logic, low-threshold PMOS switches) |
+| trim_tap | TP0..TP31, TN0..TN31 taps in; OP, ON out; TRIM0..TRIM4 | none | none (static CMOS select logic, PMOS switches) |
 | srf_buf | IN, FB (wired to OUT at the top level), OUT | IB 0.25 µA in | 2 × I_top (1.45 to 1.58 µA each) plus 0.125 µA |
 | srf_sw | IN, OUT, SRF (high = hold) | none | none |
 | servo_gm1 | INP, INN from the outputs; CSP, CSN current out; SEN | IB 0.25 µA in | about 0.7 µA |

@@ -211,10 +211,12 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   The PMOS tree of trim_tap with low-threshold devices (pfet_01v8_lvt, 0.84/0.35; `signoff sim` of modes with only
   ip/trim_tap.sp changed) reads modes_spike 70.1 / 123.4 / 75.3 µV at tt / slow / fast, against 76.2 / 159 / 78.4
   with 0.84/0.15 standard devices (107 at slow with the former CMOS tree), and modes_step 34.1 / 45.8 / 35.5 µV.
-  Twice the width (1.68/0.35) read 117.0 µV at slow; not taken, for the extra load on the taps (design review R28).
-  Taken: trim_tap's tree is now of low-threshold PMOS 0.84/0.35. Slow still misses the 100 µV (pending). The longer devices
-  load the taps a little more: pm_cmfb 54.2 / 52.4 / 56.7° (tt / slow / fast, `signoff sim`) against 55.6 / 53.7 /
-  57.7° in the CI run of fee65f2; model_trim at tt still picks code 16 (10.016).
+  Twice the width (1.68/0.35) read 117.0 µV at slow. The longer devices load the taps a little more: pm_cmfb
+  54.2 / 52.4 / 56.7° (tt / slow / fast, `signoff sim`) against 55.6 / 53.7 / 57.7° in the CI run of fee65f2. The
+  0.84/0.35 tree went through a clean-clone CI (38dca66, 89 min) and failed it: cmrr_slow read 79.3 dB on mismatch
+  sample 5 at slow (limit 80; 82.6 dB the least in the CI of fee65f2), a row that was met. With the standard tree
+  back and the rest of that tree unchanged, the same 20 samples read 80.44 dB at the least (`signoff sim`). Not
+  taken: trim_tap keeps its 0.84/0.15 standard PMOS, and modes_spike at slow reads 104.6 µV (`signoff sim` of that tree; pending).
 - **modes stopped at fast with "time reversal in Icarus Shim VPI"** at 1.530 ms, on a CLK8K edge, since the quiet
   servo. The record itself was whole: ngspice finished it, and the deck's log check (a grep for error lines) took the
   shim's message as a failure. The shim prints it when ngspice rejects a step after the input bridge has passed an
@@ -276,8 +278,8 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   (107; pending already). An A/B at slow with only ip/trim_tap.sp put back to the CMOS tree gave 106.9 µV, so the
   PMOS tree itself costs the SERVO_EN re-enable about 50 µV there. Why was not traced; an untested guess is that the
   taps dip at the enable and the PMOS switches, with less overdrive at a lower tap, settle the buffer gate more
-  slowly than transmission gates whose NMOS then turns on. The tree was kept for the CI time; its switches are
-  low-threshold PMOS since (modes_spike 123 µV at slow, below under servo_gm1).
+  slowly than transmission gates whose NMOS then turns on. The tree was kept for the CI time; low-threshold
+  switches were tried since (below, under servo_gm1) and not taken.
 
 ## Benches and tools
 
@@ -356,4 +358,5 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   +50 mV settle at 8 × the offset, where servo_gm2 about cancels it, instead of 0 V (servo_range at tt: 6 settle runs
   in all instead of 7); and the project's rows are ordered with the long benches first (servo_range, modes,
   servo_reenable), since the sign-off tool starts the own rows' benches in the order of the rows. The chopped
-  transients themselves are not made cheaper here.
+  transients themselves are not made cheaper here. The clean-clone CI of 38dca66 with these changes (and new rows:
+  gain_offset, servo_reenable's settle runs, loop_buf's static channel) took 89.2 min, 663 min of CPU: still over 60.
