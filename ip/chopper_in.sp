@@ -4,7 +4,8 @@
 * chopper are ip/chopper.sp.
 * Sizes: at 0.7 V and 1.62 V, 0 C only the NMOS conducts (body effect leaves it ~0.1 V of overdrive), so W = 8 um
 * keeps its Ron near 1 kOhm at slow (4.8 kOhm and 12 nV/rtHz of noise with W = 1 um, doc/failures.md); the PMOS
-* (4 um, half the NMOS) adds its conduction at tt and fast, where 0.7 V of input leaves it above its threshold.
+* (4 um, half the NMOS) adds its conduction at tt and fast, where 0.7 V of input should leave it above its
+* threshold (an estimate from the corner's supply, not a run).
 * Minimum L for the least charge injection, which lands inside the SRF hold.
 .subckt chopper_in A B YA YB P1 P1B P2 P2B VDD VSS
 * phase 1, straight: A->YA, B->YB

@@ -96,6 +96,14 @@ trim/sar_tt.txt was regenerated with the servo held (code 16 again). The clean-c
 two hours; trim_tap's tree is now PMOS switches alone and three benches ask the simulator for less
 (doc/failures.md, "CI ran past its 7200 s").
 
+Since fee65f2 (not yet through a whole CI): the benches loop_buf, gain_offset and servo_reenable solve their levels
+in their own decks (new rows buf_margin and gain_offset_shift, both failing at slow and pending), op_core and
+servo_noise search the servo's settled Vc instead of sweeping it, and the input chopper is its own leaf
+(ip/chopper_in.sp). A clean-clone CI of 38dca66, which also had trim_tap's switches as low-threshold PMOS, took
+89.2 min and ended SIGNOFF FAIL on cmrr_slow (79.3 dB on one mismatch sample at slow, limit 80); 5d75c44 put the
+standard switches back, after which `signoff sim` read cmrr_slow 80.44 dB at the least over the 20 samples. The
+current tree has not been through CI; the figures above are still those of fee65f2.
+
 `make trim` ran at typical on the tree of commit 8f7e456 (trim_tap's select delay arrived during the run; at a
 fixed code it moves no level): five chopped-channel runs of 9.1–10.0 min each, 47.3 min in
 all, ending at code 16 (gain 10.0131, 0.131 %; its neighbour 15 gave 9.9727). trim/sar_tt.txt holds every step.
