@@ -2,7 +2,7 @@
 #   make          the main job: the whole channel at typical (1 mV, 40 Hz through 10 kOhm), its gain and supply
 #                 current, and doc/channel_tone.png (input tone x 10 against the output)
 #   make test     what CI runs: the Python tests, the drawn core, then the sign-off of every configuration in signoff/
-#   make layout   the core's GDS (build/gds/ina_core.gds); make extract adds its netlist for the channel benches
+#   make layout   the drawn cells' GDS (build/gds/CELL.gds); make extract adds their netlists for the channel benches
 #   make trim     the tester trim at typical: the successive-approximation search on the chopped channel
 #                 (trim/sar.py), which writes trim/typical_code.spice and its record trim/sar_tt.txt
 #   make trim-sweep   the .ac sweep of the 32 trim codes at typical, a cross-check of the search
@@ -34,14 +34,18 @@ test: pydeps pytest extract signoff
 pytest: pydeps
 	$(PY) -m pytest -q tests
 
-layout:
-	$(PY) layout/ina_core.py
+LAYOUT_CELLS := ina_core chopper_in chopper srf_sw srf_buf trim_tap
 
-# Magic's netlist of the drawn core, its fingers merged into one device each (tools/merge_fingers.py); the
-# channel benches simulate this one
+layout:
+	@for c in $(LAYOUT_CELLS); do $(PY) layout/$$c.py || exit 1; done
+
+# Magic's netlist of each drawn cell, its fingers merged into one device each (tools/merge_fingers.py); the
+# channel benches simulate these
 extract: layout
-	$(SIGNOFF) extract signoff/ina_core.toml ina_core
-	$(PY) tools/merge_fingers.py build/extracted/ina_core.spice build/extracted/ina_core_merged.spice
+	@for c in $(LAYOUT_CELLS); do \
+	  $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; \
+	  $(PY) tools/merge_fingers.py build/extracted/$$c.spice build/extracted/$${c}_merged.spice || exit 1; \
+	done
 
 # every configuration at once, each whole; the verdict is the last line of each log
 signoff:

@@ -15,7 +15,4 @@ XN2A A  P2  YB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XP2A A  P2B YB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS 2/0.15: twice the NMOS for a like Ron
 XN2B B  P2  YA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS 1/0.15: near minimum, a few uA at most
 XP2B B  P2B YA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS 2/0.15: twice the NMOS for a like Ron
-* wire load estimate: ~5 fF per output net for the crossing wires
-CWA YA VSS 5f
-CWB YB VSS 5f
 .ends chopper

@@ -1,4 +1,5 @@
 * gimchopina: chopper-stabilised current-feedback instrumentation amplifier, one channel (top level).
+.include "tap_wires.sp"
 .subckt gimchopina VDD VSS INP INN OUTP OUTN CSP CSN IBIAS CLK8K RST_N CHOP_EN SERVO_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 * input chopper (its own leaf, NMOS 8/0.15 for ~1 kOhm at slow; sizes and reasons in ip/chopper_in.sp)
@@ -11,6 +12,10 @@ XCORE GP GN SP SN FP FN FP FN
 XTRIM TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29 TN30 TN31
 + TOP TON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS trim_tap
+* the 64 tap wires between the core and trim_tap (estimate from the floorplan, ip/tap_wires.sp)
+XTW TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9 TP10 TP11 TP12 TP13 TP14 TP15 TP16 TP17 TP18 TP19 TP20 TP21 TP22 TP23 TP24 TP25 TP26 TP27 TP28 TP29 TP30 TP31
++ TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29 TN30 TN31
++ VSS tap_wires
 * spike-removal buffers, unity gain (FB wired to OUT here: the stability bench breaks this wire)
 XBUFP TOP BOP BOP IBBP VDD VSS srf_buf
 XBUFN TON BON BON IBBN VDD VSS srf_buf

@@ -16,7 +16,7 @@
 * --- bias: IB sink and NMOS mirrors (unit finger 2/4; the models are binned by finger width)
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * MB0: diode, 2 unit fingers at 0.25 uA; L=4 for ro of the copies; weak/moderate inversion
-XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=37.8 l=4 nf=18 ad=5.481 as=6.09 pd=43.02 ps=47.8
+XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=37.8 l=4 nf=18 ad=5.481 as=10.962 pd=43.02 ps=86.04
 * MT: tail 18 fingers of 2.1/4 = 9.45 x IB = 2.36 uA: gm of the pair sets the thermal floor at 4 kHz;
 *     L=4 for CMRR; Vds_sat ~0.06 V, Vds >= 0.35 V at the lowest input (0.8 V, fast)
 XMBS VCC IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,24 +29,24 @@ XRLS VPS VCC VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 *      (weak inversion: saturated, gds << gm of the cascodes); long thin high-po serpentine
 * --- input pair: NMOS, weak inversion (gm/Id ~26), large area for flicker (chopped, but it sets the
 *     3-5 kHz floor of the held-chopper noise bench)
-XM1 DA IN TAIL VSS sky130_fd_pr__nfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+XM1 DA IN TAIL VSS sky130_fd_pr__nfet_01v8 w=160 l=4 nf=8 ad=23.2 as=46.4 pd=162.32 ps=324.64
 * M1: non-inverting input, folds into the mirror side; W/L=40, weak inversion at 1.2 uA; 640 um^2 for 1/f at 4 kHz
-XM2 DB FB TAIL VSS sky130_fd_pr__nfet_01v8 w=160 l=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+XM2 DB FB TAIL VSS sky130_fd_pr__nfet_01v8 w=160 l=4 nf=8 ad=23.2 as=46.4 pd=162.32 ps=324.64
 * M2: inverting input (FB), folds into the output side; as M1, own instance for its own mismatch draw
 * --- top PMOS sources and cascodes (gate VCC)
-XMS1 DA VPS VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+XMS1 DA VPS VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=24 ad=13.92 as=20.88 pd=102.96 ps=154.44
 * MS1: 24 fingers 4/2; W/L=48 keeps 1.6 uA in weak inversion so it saturates at Vsd ~0.1 V (headroom at slow);
 *      L=2 for area (its flicker reaches the input through gm(MS)/gm(M1))
-XMS2 DB VPS VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+XMS2 DB VPS VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=24 ad=13.92 as=20.88 pd=102.96 ps=154.44
 * MS2: as MS1
 XMC1 NC VCC DA VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * MC1: cascode at 0.17-0.27 uA; W/L=20 for a low |Vgs| (fold node high) and gm >> gds of MS1
 XMC2 OUT VCC DB VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * MC2: as MC1; Vsd_sat ~0.05 V -> OUT up to ~VDD - 0.2 V
 * --- bottom NMOS cascode mirror (stacked diodes; OUT never goes below 0.8 V, so no wide-swing bias)
-XMN1 NM NM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMN1 NM NM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * MN1: diode; L=4, 32 um^2 for 1/f and matching; W/L=2 keeps the NM + NC stack <= 1.3 V at slow
-XMN2 NO NM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMN2 NO NM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * MN2: as MN1
 XMN1C NC NC NM VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MN1C: diode cascode, sets the gate of MN2C; W/L=4, short: small capacitance at the mirror node

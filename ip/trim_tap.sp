@@ -9,10 +9,10 @@
 * transmission gates halved the tree's devices and a quarter of every chopped simulation's CPU, but they did help:
 * modes_spike at slow reads 159 uV with this tree and 107 uV with the former one (doc/failures.md, pending).
 * Five in series are an estimated 40-60 kOhm into a ~0.1 pF buffer gate (tau ~6 ns, inside the 9 us hold); an off
-* device has its gate 0.2-0.9 V above both ends.
+* device has its gate 0.2-0.9 V above both ends. The two share Y's diffusion, so each has half of it (as, ps).
 .subckt trim_tap_mux2 A B Y S SB VDD VSS
-XPA A S  Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes A while S is low
-XPB B SB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes B while SB is low
+XPA A S  Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13 $ passes A while S is low
+XPB B SB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13 $ passes B while SB is low
 .ends trim_tap_mux2
 
 * inverter for the select complements: NMOS 0.42/0.15, PMOS 0.84/0.15 (drives 31 PMOS gates, ~15 fF; static)
@@ -113,7 +113,4 @@ XMN2_3 MN1_6 MN1_7 MN2_3 S2 SB2 VDD VSS trim_tap_mux2
 XMN3_0 MN2_0 MN2_1 MN3_0 S3 SB3 VDD VSS trim_tap_mux2
 XMN3_1 MN2_2 MN2_3 MN3_1 S3 SB3 VDD VSS trim_tap_mux2
 XMN4_0 MN3_0 MN3_1 ON S4 SB4 VDD VSS trim_tap_mux2
-* wire load estimate: ~20 fF on each output toward its buffer
-CWOP OP VSS 20f
-CWON ON VSS 20f
 .ends trim_tap

@@ -22,7 +22,7 @@ def snap(value):
 def read_subcircuits(path):
     lines = []
     for raw in open(path):
-        raw = raw.rstrip("\n")
+        raw = raw.split(" $")[0].rstrip()
         if raw.startswith("*") or not raw.strip():
             continue
         if raw.startswith("+") and lines:
@@ -91,13 +91,15 @@ def mos(block, x0, kind, wf, length, nf, drain, gate, source, body, well=True):
         gx = x0 + strip + i * pitch
         b.box("poly", gx, -0.13, gx + length, bar_y + 0.35)
     bar_left, bar_right = x0 + strip, x0 + nf * pitch
-    b.box("poly", bar_left, bar_y, bar_right, bar_y + 0.35)
     count = max(1, int((bar_right - bar_left - 0.16 + 0.17) // 0.34))
     first = bar_left + (bar_right - bar_left - (count * 0.34 - 0.17)) / 2
+    last = first + (count - 1) * 0.34 + 0.17
+    # one short finger: the head grows to enclose its contact
+    b.box("poly", min(bar_left, first - 0.05), bar_y, max(bar_right, last + 0.05), bar_y + 0.35)
     for i in range(count):
         b.box("licon", first + i * 0.34, bar_y + 0.09, first + i * 0.34 + 0.17, bar_y + 0.26)
     b.box("npc", first - 0.1, bar_y - 0.01, first + (count - 1) * 0.34 + 0.27, bar_y + 0.36)
-    b.box("li1", x0 - 1.05, bar_y + 0.01, bar_right, bar_y + 0.34)
+    b.box("li1", x0 - 1.05, bar_y + 0.01, max(bar_right, last), bar_y + 0.34)
     b.box("mcon", x0 - 0.835, bar_y + 0.09, x0 - 0.665, bar_y + 0.26)
     b.box("met1", x0 - 1.05, wf + 0.2, x0 - 0.45, wf + 0.75)
     b.pin(gate, x0 - 0.75, wf + 0.475)
@@ -241,3 +243,18 @@ def label(layout, cell, metal, net, x, y):
     x, y = snap(x), snap(y)
     cell.shapes(layout.layer(*LAYERS[metal + ".pin"])).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
     cell.shapes(layout.layer(*LAYERS[metal + ".label"])).insert(db.DText(net, db.DTrans(x, y)))
+
+
+def pack(spans):
+    """One met3 track per net (interval packing): the track index of each net, and the track count."""
+    tracks, ends = {}, []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(ends):
+            if end + 1.5 < low:
+                ends[index] = high
+                tracks[net] = index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(high)
+    return tracks, len(ends)

@@ -2,7 +2,7 @@ import os
 
 import klayout.db as db
 
-from devices import LAYERS, Block, cover, label, mim, mos, mos_chunks, read_subcircuits, resistor, resistor_unit, snap
+from devices import LAYERS, Block, cover, label, mim, mos, mos_chunks, pack, read_subcircuits, resistor, resistor_unit, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "ip", "ina_core.sp")
@@ -238,17 +238,8 @@ def channel_tracks(pins, trunk_x):
     for net, x, y in pins:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x, trunk_x.get(net, x)), max(high, x))
-    tracks, ends = {}, []
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for index, end in enumerate(ends):
-            if end + 1.5 < low:
-                ends[index] = high
-                tracks[net] = index
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(high)
-    return tracks, spans, len(ends)
+    tracks, count = pack(spans)
+    return tracks, spans, count
 
 
 def assemble():

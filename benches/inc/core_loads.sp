@@ -1,5 +1,5 @@
 * Shared harness of the static core benches (noise, loop_core, loop_cmfb): the input chopper held in phase 1
-* (P1 = VDD, P2 = 0: the state with RST_N = 0), ina_core, trim_tap at the typical code, both srf_buf loaded by the
+* (P1 = VDD, P2 = 0: the state with RST_N = 0), ina_core, its tap wires, trim_tap at the typical code, both srf_buf loaded by the
 * demodulator (held), srf_sw (tracking) and the 10 pF outputs, and the bias block from a 1 uA bench reference.
 * The core's loop-break port pair (FPD -> FP, FND -> FN) carries Middlebrook's injection sources: a series voltage
 * source VZ (+ on the string side) and a shunt current source IZ into the string side, each split +-1/2 with
@@ -42,6 +42,10 @@ IZN 0 fn dc 0 ac {pol*iz/2}
 XTRIM tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31
 + top ton trim0 trim1 trim2 trim3 trim4 vdd 0 trim_tap
+.include "../../ip/tap_wires.sp"
+XTW tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31
++ 0 tap_wires
 XBUFP top bop bop ibbp vdd 0 srf_buf
 XBUFN ton bon bon ibbn vdd 0 srf_buf
 XCHD bop bon dp dn p1 p1b p2 p2b vdd 0 chopper

@@ -1,0 +1,38 @@
+chopper_alone: on-resistance of the chopper's worst switch path at the tap and S-node level
+* Row chopper_ron. Two copies of the cell, one held in each phase (phases at VDD and 0): in phase 1 the paths
+* A->YA and B->YB conduct, in phase 2 A->YB and B->YA. Every input sits 5 mV above vlevel and every output 5 mV
+* below, so each path carries 10 mV; the off switches see the same 10 mV and leak pA, which the currents include.
+* Figure: ron = 10 mV over the least of the four input currents, in Ohm.
+* Level: the cell passes the selected taps as the demodulator (1.08-1.28 V over the corners) and the S nodes as the
+* feedback chopper (1.17-1.45 V), per op_core in the sign-off run of commit 3c4accb (doc/operating-point.md).
+* Neither is solvable on the cell alone, so vlevel is fixed at 1.25 V, inside both ranges. Below ~1.1 V at slow the
+* NMOS is off and the PMOS weak, so the tap level's lower end reads several times higher.
+.param dv=10m vlevel=1.25
+VDD vdd 0 {vdd}
+VHI hi 0 {vdd}
+VLO lo 0 0
+* phase 1: P1 and P2B high
+VA1 a1 0 {vlevel+dv/2}
+VB1 b1 0 {vlevel+dv/2}
+VYA1 ya1 0 {vlevel-dv/2}
+VYB1 yb1 0 {vlevel-dv/2}
+X1 a1 b1 ya1 yb1 hi lo lo hi vdd 0 chopper
+* phase 2: P2 and P1B high
+VA2 a2 0 {vlevel+dv/2}
+VB2 b2 0 {vlevel+dv/2}
+VYA2 ya2 0 {vlevel-dv/2}
+VYB2 yb2 0 {vlevel-dv/2}
+X2 a2 b2 ya2 yb2 lo hi hi lo vdd 0 chopper
+.control
+set num_threads=1
+op
+let least = abs(i(va1))
+foreach source vb1 va2 vb2
+  if abs(i($source)) < least
+    let least = abs(i($source))
+  end
+end
+let ron = 10m/least
+echo "ron = $&ron"
+.endc
+.end

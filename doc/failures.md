@@ -281,6 +281,25 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   slowly than transmission gates whose NMOS then turns on. The tree was kept for the CI time; low-threshold
   switches were tried since (below, under servo_gm1) and not taken.
 
+## Layout of the signal path
+
+- **A single short finger failed Magic's contact rules.** The first cuts of trim_tap's select inverters, srf_sw's
+  switch and the choppers drew one 0.15 µm finger with its gate contact on a poly head only L wide (Magic licon.1 and
+  licon.8, 60 errors in trim_tap; KLayout's deck passed them). Cause: mos() in layout/devices.py sized the head to
+  the fingers' span. Fix: the head grows to enclose its contact (0.05 µm of poly around it). The core's GDS is
+  unchanged by this (KLayout's LayoutDiff against the former script's output).
+- **Narrow fingers raised the input chopper's Ron.** A first cut drew each 8 µm NMOS as four 2 µm fingers: 1,440 Ω
+  at slow against 1,005 Ω for the schematic's one 8 µm device, since the models are binned by finger width. Two
+  4 µm fingers give 1,173 Ω (row chopper_in_ron, at most 2,000 Ω), and the schematic now says nf = 2, so that it
+  simulates the drawn device.
+- **srf_sw's held output moved with its input.** The first layout read 24 µV of held error over the 12.5 µs hold
+  (row sw_droop), because the router ran the IN and OUT tracks side by side (0.9 fF) while IN steps 0.3 V in the
+  hold. OUT now leaves on its own track with VSS between it and IN, and the drawn source and drain are exchanged so
+  that OUT sits on the capacitor's side: 0.3 fF and 8.5 µV.
+- **read_subcircuits took an inline comment for nodes.** A size comment after `$` that holds an `=` (trim_tap's
+  `$ L=1 bounds ...`) turned its words into nodes and its last word into the model. The reader now cuts the comment
+  first.
+
 ## Benches and tools
 
 - **Newton in ngspice took ~9 iterations a time point and 20–40 ms a point on the whole channel** (the Sparse solver);
