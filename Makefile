@@ -1,7 +1,7 @@
 # gimchopina: chopper-stabilised current-feedback instrumentation amplifier (SKY130).
 #   make          the main job: the whole channel at typical (1 mV, 40 Hz through 10 kOhm), its gain and supply
 #                 current, and doc/channel_tone.png (input tone x 10 against the output)
-#   make test     what CI runs: the Python tests, the drawn core, then the sign-off of every configuration in signoff/
+#   make test     what CI runs: the Python tests, the drawn cells, then the sign-off of every configuration in signoff/
 #   make layout   the drawn cells' GDS (build/gds/CELL.gds); make extract adds their netlists for the channel benches
 #   make trim     the tester trim at typical: the successive-approximation search on the chopped channel
 #                 (trim/sar.py), which writes trim/typical_code.spice and its record trim/sar_tt.txt

@@ -38,6 +38,20 @@ XSWB b_yb b_outn b_srf vdd 0 srf_sw
 CBLP b_outp 0 10p
 CBLN b_outn 0 10p
 
+* MARGIN PROBES
+* Replicas of the nine devices (op_probe_n/p of inc/op_probes.sp, sizes as ip/srf_buf.sp), since the extracted
+* buffer renumbers its devices; its nets keep the schematic's names.
+.include "inc/op_probes.sp"
+XQMT xbuf.tail b_ib 0 0 op_probe_n w=37.8 l=4 nf=18
+XQM1 xbuf.da b_in xbuf.tail 0 op_probe_n w=160 l=4 nf=8
+XQM2 xbuf.db b_fb xbuf.tail 0 op_probe_n w=160 l=4 nf=8
+XQMS1 xbuf.da xbuf.vps vdd vdd op_probe_p w=96 l=2 nf=24
+XQMS2 xbuf.db xbuf.vps vdd vdd op_probe_p w=96 l=2 nf=24
+XQMC1 xbuf.nc xbuf.vcc xbuf.da vdd op_probe_p w=20 l=1 nf=4
+XQMC2 b_out xbuf.vcc xbuf.db vdd op_probe_p w=20 l=1 nf=4
+XQMN2 xbuf.no xbuf.nm 0 0 op_probe_n w=8 l=4 nf=2
+XQMN2C b_out xbuf.nc xbuf.no 0 op_probe_n w=4 l=1 nf=1
+
 .control
 set num_threads=1
 * running worsts, made before the first analysis so that every plot sees them
@@ -62,26 +76,26 @@ foreach dv -0.15 0 0.15
       echo "loop_buf: operating point failed at dvin = $dv, hold = $h: out - in = $&vos V"
       quit 1
     end
-* saturation margins, least of the nine
+* saturation margins, least of the nine; a probe that does not answer leaves md at -1 and stops the run
     let mg = 1
-    let md = abs(@m.xbuf.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-    let mg = (mg + md - abs(mg - md))/2
-    let md = abs(@m.xbuf.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-    let mg = (mg + md - abs(mg - md))/2
-    let md = abs(@m.xbuf.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-    let mg = (mg + md - abs(mg - md))/2
-    let md = abs(@m.xbuf.xms1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xms1.msky130_fd_pr__pfet_01v8[vdsat])
-    let mg = (mg + md - abs(mg - md))/2
-    let md = abs(@m.xbuf.xms2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xms2.msky130_fd_pr__pfet_01v8[vdsat])
-    let mg = (mg + md - abs(mg - md))/2
-    let md = abs(@m.xbuf.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
-    let mg = (mg + md - abs(mg - md))/2
-    let md = abs(@m.xbuf.xmc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xmc2.msky130_fd_pr__pfet_01v8[vdsat])
-    let mg = (mg + md - abs(mg - md))/2
-    let md = abs(@m.xbuf.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-    let mg = (mg + md - abs(mg - md))/2
-    let md = abs(@m.xbuf.xmn2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmn2c.msky130_fd_pr__nfet_01v8[vdsat])
-    let mg = (mg + md - abs(mg - md))/2
+    foreach device xqmt xqm1 xqm2 xqmn2 xqmn2c
+      let md = -1
+      let md = abs(@m.{$device}.xm.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$device}.xm.msky130_fd_pr__nfet_01v8[vdsat])
+      if md = -1
+        echo "loop_buf: no operating point for probe $device"
+        quit 1
+      end
+      let mg = (mg + md - abs(mg - md))/2
+    end
+    foreach device xqms1 xqms2 xqmc1 xqmc2
+      let md = -1
+      let md = abs(@m.{$device}.xm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.xm.msky130_fd_pr__pfet_01v8[vdsat])
+      if md = -1
+        echo "loop_buf: no operating point for probe $device"
+        quit 1
+      end
+      let mg = (mg + md - abs(mg - md))/2
+    end
     let mgmv = 1000*mg
     echo "case dvin = $dv hold = $h: least margin $&mgmv mV"
     let mgmin = (mgmin + mg - abs(mgmin - mg))/2

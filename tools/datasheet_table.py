@@ -17,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEGIN = "<!-- figure table: written by tools/datasheet_table.py -->"
 END = "<!-- end of figure table -->"
 
-# where each bench's figure comes from: the core's extraction with every other block schematic, schematics alone,
+# where each bench's figure comes from: the drawn cells' extractions with every other block schematic, schematics alone,
 # the model against the extracted channel, or the logic's own tools
 SOURCE = {
     "channel": "extracted", "servo_range": "extracted", "cmrr_chop": "extracted", "offset": "extracted",

@@ -4,9 +4,10 @@ gimchopina is a hard-macro, chopper-stabilised current-feedback instrumentation 
 ECG/EEG chip on SKY130: one channel, gain 10 with a 5-bit gain trim set at test, a DC servo that cancels ±50 mV of
 electrode offset with a 0.5 Hz high-pass corner, a spike-removal filter after the chopper, its own clock generator,
 and a serial configuration register (1.62–1.98 V, 0–70 °C, input common mode 0.7 V). Every analog block is
-transistors (hand-written SPICE on the kit's pfet_01v8, nfet_01v8, res_high_po and cap_mim_m3_1), and the core is
-drawn (layout/ina_core.py: common-centroid inputs in their own interleaved wells, interdigitated RL1/RL2), checked
-and extracted. The technique follows *Low-power low-noise analog signal conditioning chip with on-chip drivers for
+transistors (hand-written SPICE on the kit's pfet_01v8, nfet_01v8, res_high_po and cap_mim_m3_1). The signal path is
+drawn, checked and extracted: the core (layout/ina_core.py: common-centroid inputs in their own interleaved wells,
+interdigitated RL1/RL2), both chopper leaves, trim_tap, srf_buf and srf_sw, and every bench that holds them
+simulates their extractions. The servo, clkgen and bias are schematics. The technique follows *Low-power low-noise analog signal conditioning chip with on-chip drivers for
 healthcare applications* (Microelectronics Journal 43, 2012), sections 3.1–3.4.
 
 The datasheet, doc/datasheet.md, has the pins, the register, the tester trim procedure and the table of every
@@ -14,7 +15,7 @@ figure with its source and run.
 
 ```
         10k   +---------+ G+-  +---------------------------+ taps +----------+ T+-  +---------+   +---------+   +--------+
- INP --/\/\-->| chopper |----->| ina_core (drawn)          |----->| trim_tap |----->| srf_buf |-->| chopper |-->| srf_sw |--> OUTP
+ INP --/\/\-->| chopper |----->| ina_core                  |----->| trim_tap |----->| srf_buf |-->| chopper |-->| srf_sw |--> OUTP
  INN --/\/\-->|  (in)   |----->| MI: W/L 1400/0.25 (own    |----->| 5-bit    |----->| unity x2|-->| (demod) |-->| hold   |--> OUTN
               +---------+      | wells), drain-hold MH,    | 32/side +--^-------+      +---------+   +---------+   +--^-----+   |
                                | NMOS VF devices, cascoded |     TRIM[4:0]                                          SRF       |
@@ -37,10 +38,10 @@ On a fresh machine of this project's kind (ngspice 45, Magic, netgen, KLayout, I
 ORFS in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`):
 
 ```
-make          # installs the pinned Python packages if one is missing, draws and extracts the core, then runs the
+make          # installs the pinned Python packages if one is missing, draws and extracts the cells, then runs the
               # whole channel at typical (1 mV 40 Hz through 10 kOhm), prints its gain and supply current and
               # writes doc/channel_tone.png (about 10 min)
-make test     # what CI runs: the Python tests, the drawn core, then `signoff run` on every configuration in signoff/
+make test     # what CI runs: the Python tests, the drawn cells, then `signoff run` on every configuration in signoff/
 ```
 
 Other targets:
@@ -50,15 +51,16 @@ Other targets:
 | `make trim` | the tester trim at typical (trim/sar.py): five chopped-channel runs, one per bit, written to trim/typical_code.spice with the record trim/sar_tt.txt |
 | `make trim-sweep` | the .ac sweep of all 32 codes at typical, the cross-check of the tester trim (trim/sweep_tt.txt) |
 | `make model-records` | the model's long records (model/records/); refused while tracked files under ip/, model/, benches/, signoff/, layout/, tools/ or trim/ have uncommitted changes, since each record names its commit |
-| `make layout`, `make extract` | the core's GDS (build/gds/) and its merged extracted netlist (build/extracted/) |
+| `make layout`, `make extract` | the drawn cells' GDS (build/gds/) and their merged extracted netlists (build/extracted/) |
 | `make deps` | the pinned Python packages (requirements.txt: numpy, scipy, pytest, matplotlib, klayout) |
 
-`python3 tools/noise_table.py` rewrites doc/noise-budget.md, `python3 tools/op_report.py` doc/operating-point.md,
+`python3 tools/gen_tap_wires.py` rewrites ip/tap_wires.sp (the tap wires' capacitance from the floorplan) after
+make layout, `python3 layout/signal_path.py` draws doc/signal_path.png, `python3 tools/noise_table.py` rewrites doc/noise-budget.md, `python3 tools/op_report.py` doc/operating-point.md,
 `python3 tools/gen_op_probes.py` the op_core replicas after a resize of the core, and `python3
 tools/datasheet_table.py "RUN"` the datasheet's figure table from a sign-off run.
 
 The project needs **signoff**, the sign-off tool on the machine's PATH (`signoff help`). It runs the benches at the
-corners of the locked limits, with mismatch samples where rows ask for them, checks the drawn core (DRC, LVS,
+corners of the locked limits, with mismatch samples where rows ask for them, checks the drawn cells (DRC, LVS,
 extraction), runs the planted faults, and judges every figure. **Only a last line of `SIGNOFF PASS` is signed
 off.** `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints. It
 lists every figure not met yet and every part of the specification not built yet.
@@ -138,13 +140,13 @@ servo_noise and servo_reenable right after servo_range would shorten the tail by
 | folder | what |
 |---|---|
 | ip/ | one leaf block a file (chopper_in, chopper, ina_core, trim_tap, srf_buf, srf_sw, servo_gm1, servo_gm2, clkgen, bias) and the top level gimchopina.sp |
-| layout/ | ina_core.py, the klayout.db script that draws the core, and plot.py, its picture |
+| layout/ | one klayout.db script a drawn cell (ina_core, chopper_in, chopper, trim_tap, srf_buf, srf_sw), the device drawers they share (devices.py), the core's picture (plot.py) and the floorplan picture (signal_path.py) |
 | rtl/ | gim_ctrl.sv, the configuration register, and its Icarus testbenches (rtl/tb/) |
 | flow/ | the stock OpenROAD flow script of gim_ctrl on sky130hd (flow.py, config.mk, constraint.sdc) |
 | benches/ | plain ngspice decks, one a bench, with shared harnesses in benches/inc/; post.py turns transient records into figures; model/ holds the model bench's block decks; logic.py and modes.sh are command benches; crossings.toml, the crossing corners (run by hand) |
 | model/ | the behavioural model (channel.py, params.py, blocks.py), its bench (bench.py), the trim search (trim.py), the long records (records.py) and the raw-file measurements (measure.py) |
 | trim/ | the tester trim (sar.py, step.sp), its record and the typical code; the .ac sweep (sweep.sp, pick_code.py) |
-| signoff/ | gimchopina.toml (kind models: cells, the drawn core, benches, own rows, faults), ina_core.toml (kind analog: the drawn core), the locked limits' copy, pending |
+| signoff/ | gimchopina.toml (kind models: cells, the drawn cells' extractions, benches, own rows, faults), one configuration of kind analog a drawn cell (ina_core, chopper_in, chopper, trim_tap, srf_buf, srf_sw), the locked limits' copy, pending |
 | tests/ | pytest tests of the measurements, the model and the tools (tests/cases/ holds the project's own inputs), planted faults in tests/faults/ |
-| tools/ | generators and helpers: trim_tap's netlist, the finger merge, the op_core replicas, the noise table, the operating-point report, the datasheet table, the channel plot |
+| tools/ | generators and helpers: trim_tap's netlist, the tap wires, the finger merge, the op_core replicas, the noise table, the operating-point report, the datasheet table, the channel plot |
 | doc/ | datasheet, design review (design_review.rst), design failures, model notes, crossing corners, operating points, noise budget, plots |

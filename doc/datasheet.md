@@ -128,8 +128,9 @@ code that the search asks for (row model_trim).
 Each row below holds at tt (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, 0 °C, resistors and capacitors high) and fast
 (ff, 1.98 V, 70 °C, resistors and capacitors low) unless the row names fewer corners. Min and max run over the
 corners and, for rows with mismatch samples, over the fixed-seed samples. In the source column, "extracted" means
-the core is its extracted layout (capacitance only) and every other block its schematic, and "schematic" means the
-bench holds no core. Stretch rows gate nothing.
+the drawn cells (the core, both choppers, trim_tap, srf_buf and srf_sw) are their extracted layouts (capacitance
+only) and the servo, clkgen and bias their schematics, and "schematic" means the figure is of schematic blocks
+alone (servo_noise reads the servo's schematic at the extracted channel's levels). Stretch rows gate nothing.
 
 <!-- figure table: written by tools/datasheet_table.py -->
 Run: `.ci/run` on a clean clone of commit fee65f2 with an empty HOME (86.4 min, SIGNOFF OPEN: modes_spike, servo_noise, servo_noise_offset and servo_gout, all pending). Typ is the tt value (the mean of the samples for a row that takes mismatch samples).
@@ -220,6 +221,32 @@ The channel at typical with a 1 mV 40 Hz tone, the input times 10 against OUTP �
 
 The drawn core (layout/ina_core.py), 542.8 × 222.0 µm. The inputs sit in four interleaved wells in common
 centroid, and the RL1 and RL2 units are interdigitated in two rows.
+
+![Drawn signal path](signal_path.png)
+
+The drawn cells of the signal path side by side as they will sit in the macro (layout/signal_path.py; a floorplan
+picture, not a routed block). trim_tap sits 2 µm above the core with its 64 tap inputs in one row on its bottom
+edge; the core's taps lie inside it, so the tap wires run 20–262 µm and are carried in the benches as an estimate
+(ip/tap_wires.sp, 0.2 fF/µm). The servo, clkgen, bias and the wiring between the blocks are not drawn yet.
+
+## Drawn cells
+
+Each drawn cell has its own configuration of kind analog (signoff/CELL.toml): DRC clean in KLayout's and Magic's
+decks, LVS matched, extraction (capacitance only), and one row on the cell alone at the three corners. The channel
+benches simulate these extractions, their fingers merged by tools/merge_fingers.py.
+
+| cell | size (µm) | area (µm²) | own row, worst corner | limit |
+|---|---|---|---|---|
+| ina_core | 542.8 × 222.0 | 120,490 | core_gain 10.042 at slow | 9.8–10.2 |
+| chopper_in | 21.4 × 22.2 | 475 | chopper_in_ron 1,174 Ω at slow (vcm 0.7 V) | ≤ 2,000 Ω |
+| chopper | 21.4 × 17.2 | 368 | chopper_ron 4,845 Ω at slow (1.25 V) | ≤ 10 kΩ |
+| trim_tap | 233.9 × 46.1 | 10,774 | trim_tap_codes, wrong codes over all 32 | 0 (0 at every corner) |
+| srf_buf | 194.7 × 84.3 | 16,416 | buf_gain_error 0.011 % at slow | ≤ 0.1 % |
+| srf_sw | 43.9 × 40.5 | 1,776 | sw_droop 8.9 µV at fast over a 12.5 µs hold | ≤ 20 µV |
+
+The channel holds two srf_buf and two srf_sw, and chopper twice (the demodulator and the feedback chopper), so the
+drawn signal path comes to about 168,900 µm² before the wiring between the cells. The figures are from `signoff
+run` of each configuration on the tree of the CI run named above.
 
 ## Block ports
 

@@ -300,6 +300,14 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   `$ L=1 bounds ...`) turned its words into nodes and its last word into the model. The reader now cuts the comment
   first.
 
+- **loop_buf read 1000 mV of margin once srf_buf was its extraction.** The clean-clone CI of ce82302 printed
+  buf_margin_mv = 1000 at every corner: the deck read vds and vdsat from the buffer's devices by their schematic
+  names, which the extracted netlist renumbers, and ngspice left each failed read's vector unset, so the least
+  margin kept its starting value. Fix: the deck reads replicas of the nine devices (op_probe_n/p, which copy the
+  terminal voltages of the buffer's nets, whose names the extraction keeps), sets each reading to −1 first and stops
+  with status 1 if a replica does not answer; tests/test_block_benches.py checks the replicas' sizes against
+  ip/srf_buf.sp. With the extracted buffer: 93.5 / 12.9 / 75.2 mV (tt / slow / fast, `signoff sim`).
+
 ## Benches and tools
 
 - **Newton in ngspice took ~9 iterations a time point and 20–40 ms a point on the whole channel** (the Sparse solver);
