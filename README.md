@@ -67,73 +67,37 @@ lists every figure not met yet and every part of the specification not built yet
 
 ## Results
 
-Every figure here comes from one run: `.ci/run` on a clean clone of commit fee65f2 with an empty HOME, which runs
-the Python tests, draws and extracts the core, and runs `signoff run` on signoff/gimchopina.toml and
-signoff/ina_core.toml side by side. It took 86.4 min on this machine (8 cores) and exited 0. doc/datasheet.md has the
-table of every row with its minimum, typical and maximum over the corners, its source and this run. In every bench
-that holds the core, the core is its extraction (capacitance only, fingers merged by tools/merge_fingers.py) and
-every other block its schematic.
+The figures here come from one run: `.ci/run` on a clean clone of commit dc97429 with an empty HOME, which runs the
+Python tests, draws and extracts the six drawn cells, and runs `signoff run` on every configuration in signoff/ side
+by side. doc/datasheet.md has the table of every row with its minimum, typical and maximum over the corners, its
+source and this run. In every bench that holds them, the drawn cells are their extractions (capacitance only,
+fingers merged by tools/merge_fingers.py) and the servo, clkgen and bias their schematics.
 
-- gimchopina: SIGNOFF OPEN, 44 of 48 judged rows met. The four misses stand in signoff/pending with their reasons:
+- gimchopina: spec SIGNOFF OPEN, 44 of 50 items met. The six misses stand in signoff/pending with their reasons:
   servo_noise (34.2–46.4 nV/√Hz at 10 Hz against 10), servo_noise_offset (384–572 against 20), servo_gout
-  (0.34–1.71 µS against 0.1) and modes_spike at slow (159 µV against 100; 76.2 and 78.4 at tt and fast; 107 µV
-  at slow with trim_tap's former CMOS tree, doc/failures.md). offset
-  reads at most 3.0 µV over 20 mismatch samples, servo_range 10.014–10.079, startup 289–384 µs, the in-band noise
-  0.56–0.58 µV rms over 0.5–150 Hz (model, noise_band ≤ 0.6).
-- ina_core: SIGNOFF PASS (DRC, LVS, extraction, core_gain, area 120,490 µm²).
-- All three planted faults of gimchopina were caught: the swapped feedback-chopper phases by servo_chop (+12.6 mV
-  against −16.2…−5.4), RL1 one unit short by model_trim (5.3–6.0 % of error in all 20 samples), and the reversed
-  shift of gim_ctrl by logic_bench (34,805 failures). The layout fault of the core was caught by LVS.
-- Model and transistors agree on the 40 Hz channel gain to 0.002–0.034 % (model_agreement; in this run the model
-  bench took the channel bench's record at all three corners), and the model's trim search leaves every one of 20
-  mismatch samples within 0.192 % (model_trim).
-- gim_ctrl: 0 failures and 0 unknown outputs in Icarus, 0 routing and antenna violations, worst slack 0.944 ns at
-  slow and 0.296 ns at fast (flow).
+  (0.33–1.71 µS against 0.1), modes_spike at slow (104.0 µV against 100; 64.3 µV at the least over the corners),
+  gain_offset_shift at slow (1.34 % against 0.3) and buf_margin at slow (12.9 mV against 50). The channel gain
+  reads 10.010–10.038, servo_range 10.014–10.059 and servo_reenable 0.542–0.559 mV.
+- ina_core, chopper_in, chopper, trim_tap, srf_buf and srf_sw: SIGNOFF PASS each (DRC in KLayout and Magic, LVS,
+  extraction and the cell's own row; doc/datasheet.md, "Drawn cells"). chopper_in's planted layout fault (one
+  NMOS gate on the wrong phase strap) is caught by LVS, as is the core's, and the three planted faults of
+  gimchopina (feedback-chopper phases swapped, RL1 one unit short, gim_ctrl's shift reversed) are caught.
+- The stretch rows noise_stretch (31.8 nV/√Hz against 28) and cmrr_chopped (95.8 dB against 100) are missed; they
+  gate nothing.
 
-Since the run of dd516cc the servo was made quiet (doc/design_review.rst, S8–S15 and R25–R32), servo_gm1 sends its
-tops' current to DM, a node at the pins' level, while SEN is low, servo_range and cmrr_chop find the servo's settled
-Vc of the same circuit in their own decks (benches/inc/servo_settle.sp), trim/tester_tt.txt records the tester's
-gain on three mismatch samples against the .ac gain of the same sample (−0.015 / +0.035 / +0.001 %), and
-trim/sar_tt.txt was regenerated with the servo held (code 16 again). The clean-clone CI of 406a98d ran past CI's
-two hours; trim_tap's tree is now PMOS switches alone and three benches ask the simulator for less
-(doc/failures.md, "CI ran past its 7200 s").
-
-Since fee65f2 (not yet through a whole CI): the benches loop_buf, gain_offset and servo_reenable solve their levels
-in their own decks (new rows buf_margin and gain_offset_shift, both failing at slow and pending), op_core and
-servo_noise search the servo's settled Vc instead of sweeping it, and the input chopper is its own leaf
-(ip/chopper_in.sp). A clean-clone CI of 38dca66, which also had trim_tap's switches as low-threshold PMOS, took
-89.2 min and ended SIGNOFF FAIL on cmrr_slow (79.3 dB on one mismatch sample at slow, limit 80); 5d75c44 put the
-standard switches back, after which `signoff sim` read cmrr_slow 80.44 dB at the least over the 20 samples. The
-current tree has not been through CI; the figures above are still those of fee65f2.
+CI time is not met. The run took 120.8 min (841 min of CPU): the spec group of gimchopina 110.7 min and its planted
+faults 9.4 min after it, against the 60 that the
+project keeps to and close to CI's own 120, with other simulations beside it for about 40 min of the run (two
+`signoff sim` checks of modes and gain_offset at slow, and an A/B of the offset bench). Channel took 35.6–38.6 min
+a corner and a cmrr_chop sample 28.4–34.7 min, against 22.8–27.6 and 23.4–25.9 in the CI of fee65f2 (86.4 min in
+all). The A/B, one offset sample at tt on the extracted cells against their schematics side by side, took 6.2
+against 6.0 min, so the extractions cost about 5 %. The own rows' benches start after the locked rows' (servo_range
+at 60.6 min, modes at fast only at 82 min), so they set the end of the run.
 
 `make trim` ran at typical on the tree of commit 8f7e456 (trim_tap's select delay arrived during the run; at a
 fixed code it moves no level): five chopped-channel runs of 9.1–10.0 min each, 47.3 min in
 all, ending at code 16 (gain 10.0131, 0.131 %; its neighbour 15 gave 9.9727). trim/sar_tt.txt holds every step.
 The .ac sweep (trim/sweep_tt.txt) finds the same code.
-
-Wall time in the run of fee65f2, 8 cores, one ngspice thread a run (from the run folders' file times; a sample or
-corner is one run): the spec group took 78.4 min (4706 s) and the planted faults 7.6 min after it (the RL1 fault: a
-new extraction, then model_trim on 20 samples, two at a time).
-
-| bench | runs | each, min | bench | runs | each, min |
-|---|---|---|---|---|---|
-| servo_range | 3 | 26.5–31.5 | servo_supply | 1 | 10.3 |
-| channel | 3 | 22.8–27.6 | op_core | 3 | 9.0–9.8 |
-| cmrr_chop | 5 | 23.4–25.9 | servo_reenable | 3 | 8.4–9.9 |
-| modes | 3 | 17.5–22.3 | startup | 3 | 1.1–8.7 |
-| servo_noise | 3 | 10.2–12.9 | model | 3 | 4.7–6.4 |
-| linearity | 1 | 5.5 | servo_chop | 1 | 4.7 |
-| offset | 20 | 3.0–4.9 | loop_servo | 3 | 2.7–3.7 |
-| clkgen | 3 | 1.2–2.4 | flow | 1 | 2.0 |
-| model_trim | 20 | 0.6–0.9 | cmrr (tt and slow) | 40 | 0.3–0.5 |
-
-The sign-off tool starts the locked rows' benches first and the project's own rows' after them, so the critical
-path is the locked benches (channel and offset from the start, cmrr_chop from minute 16; all started by minute 41) and then
-servo_range, the first of the own rows, from 41.2 to 72.8 min, while servo_noise and servo_reenable, started at 65
-and 67 min, ended at 78.3 min; then the faults. About 611 min of simulation in all, 97 % of 8 cores over the spec
-group. 86 min is inside CI's 120 but above the 60 that the project keeps to: the simulation itself has to shrink
-again (the chopped transients spend ~10 Newton iterations a step at the clock edges, doc/failures.md), and starting
-servo_noise and servo_reenable right after servo_range would shorten the tail by about 5 min.
 
 ## Layout of the project
 

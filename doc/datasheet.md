@@ -133,69 +133,70 @@ only) and the servo, clkgen and bias their schematics, and "schematic" means the
 alone (servo_noise reads the servo's schematic at the extracted channel's levels). Stretch rows gate nothing.
 
 <!-- figure table: written by tools/datasheet_table.py -->
-Run: `.ci/run` on a clean clone of commit fee65f2 with an empty HOME (86.4 min, SIGNOFF OPEN: modes_spike, servo_noise, servo_noise_offset and servo_gout, all pending). Typ is the tt value (the mean of the samples for a row that takes mismatch samples).
+Run: `.ci/run` on a clean clone of commit dc97429 with an empty HOME (120.8 min with other simulations beside it for about 40 min; SIGNOFF OPEN: modes_spike, gain_offset_shift, buf_margin, servo_noise, servo_noise_offset and servo_gout, all pending). Typ is the tt value (the mean of the samples for a row that takes mismatch samples).
 
 | row | limit | unit | min | typ | max | result | source | bench |
 |---|---|---|---|---|---|---|---|---|
-| noise | ≤ 40 | nV/rtHz | 31.19 | 31.84 | 33.97 | met | extracted | noise |
-| gain_error | ≤ 1 | % | 0.07997 | 0.152 | 0.3897 | met | extracted | channel |
-| offset | ≤ 100 | uV | 0.003686 | 1.026 | 3.032 (20 values) | met | extracted | offset |
-| cmrr | ≥ 80 | dB | 91.96 | 102.6 | 118.6 (20 values) | met | extracted | cmrr |
-| linearity | ≤ 2 | % | 0.01061 | – | 0.01061 | met | extracted | linearity |
+| noise | ≤ 40 | nV/rtHz | 31.25 | 31.84 | 33.97 | met | extracted | noise |
+| gain_error | ≤ 1 | % | 0.09506 | 0.1521 | 0.3815 | met | extracted | channel |
+| offset | ≤ 100 | uV | 0.0354 | 0.6625 | 2.655 (20 values) | met | extracted | offset |
+| cmrr | ≥ 80 | dB | 90.32 | 97.12 | 109.8 (20 values) | met | extracted | cmrr |
+| linearity | ≤ 2 | % | 0.0001174 | – | 0.0001174 | met | extracted | linearity |
 | channel_gain_tt | ≥ 9.8, ≤ 10.2 | V/V | 10.02 | 10.02 | 10.02 | met | extracted | channel |
 | channel_gain | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.02 | 10.04 | met | extracted | channel |
-| supply | ≤ 40 | uA | 30.49 | 30.49 | 30.49 | met | extracted | channel |
+| supply | ≤ 40 | uA | 30.48 | 30.48 | 30.48 | met | extracted | channel |
 | noise_stretch (stretch) | ≤ 28 | nV/rtHz | 31.84 | 31.84 | 31.84 | **missed** | extracted | noise |
-| cmrr_chopped (stretch) | ≥ 100 | dB | 95.32 | 101.3 | 113.9 (5 values) | **missed** | extracted | cmrr_chop |
-| pm_core | ≥ 45 | deg | 79.69 | 80.76 | 82.36 | met | extracted | loop_core |
-| pm_cmfb | ≥ 45 | deg | 53.68 | 55.55 | 57.67 | met | extracted | loop_cmfb |
+| cmrr_chopped (stretch) | ≥ 100 | dB | 95.85 | 104.1 | 118 (5 values) | **missed** | extracted | cmrr_chop |
+| pm_core | ≥ 45 | deg | 77.23 | 78.58 | 80.58 | met | extracted | loop_core |
+| pm_cmfb | ≥ 45 | deg | 48.98 | 50.79 | 52.98 | met | extracted | loop_cmfb |
 | pm_servo | ≥ 45 | deg | 90.04 | 90.04 | 90.06 | met | extracted | loop_servo |
-| pm_buffer | ≥ 45 | deg | 61.42 | 65.35 | 67.98 | met | schematic | loop_buf |
-| startup | ≤ 500 | us | 288.6 | 335.6 | 383.9 | met | extracted | startup |
-| model_agreement | ≤ 1 | % | 0.001951 | 0.005578 | 0.03399 | met | model and extracted | model |
-| model_trim | ≤ 1 | % | 0.003 | 0.07758 | 0.192 (20 values) | met | extracted | model_trim |
+| pm_buffer | ≥ 45 | deg | 56.3 | 60.08 | 63.6 | met | extracted | loop_buf |
+| startup | ≤ 500 | us | 288.6 | 336.7 | 381.9 | met | extracted | startup |
+| model_agreement | ≤ 1 | % | 0.005511 | 0.005511 | 0.04877 | met | model and extracted | model |
+| model_trim | ≤ 1 | % | 0.0066 | 0.1181 | 0.1934 (20 values) | met | extracted | model_trim |
 | logic_bench | ≤ 0 | count | 0 | 0 | 0 | met | Icarus | logic |
 | logic_reset | ≤ 0 | count | 0 | 0 | 0 | met | Icarus | logic |
 | flow_violations | ≤ 0 | count | 0 | 0 | 0 | met | OpenROAD | flow |
 | flow_slack_slow | ≥ 0 | ns | 0.9439 | 0.9439 | 0.9439 | met | OpenROAD | flow |
 | flow_slack_fast | ≥ 0 | ns | 0.2959 | 0.2959 | 0.2959 | met | OpenROAD | flow |
-| servo_range | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.02 | 10.08 | met | extracted | servo_range |
-| supply_offset | ≤ 40 | uA | 38.4 | 38.4 | 38.4 | met | extracted | servo_supply |
+| servo_range | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.02 | 10.06 | met | extracted | servo_range |
 | modes_edges | ≤ 0 | count | 0 | 0 | 0 | met | extracted | modes |
-| modes_step | ≤ 100 | uV | 34.04 | 34.04 | 46.14 | met | extracted | modes |
-| modes_spike | ≤ 100 | uV | 76.25 | 76.25 | 159 | **missed** | extracted | modes |
+| modes_step | ≤ 100 | uV | 34.12 | 34.12 | 46.06 | met | extracted | modes |
+| modes_spike | ≤ 100 | uV | 64.26 | 64.26 | 104 | **missed** | extracted | modes |
+| servo_reenable | ≤ 1 | mV | 0.5419 | 0.5485 | 0.5591 | met | extracted | servo_reenable |
+| supply_offset | ≤ 40 | uA | 38.4 | 38.4 | 38.4 | met | extracted | servo_supply |
 | servo_hold | ≤ 100 | uV | 44.04 | 44.31 | 45.54 | met | extracted | servo_hold |
+| gain_offset_shift | ≤ 0.3 | % | 0.08384 | 0.08384 | 1.341 | **missed** | extracted | gain_offset |
+| buf_margin | ≥ 50 | mV | 12.93 | 93.47 | 93.47 | **missed** | extracted | loop_buf |
 | op_margin | ≥ 50 | mV | 51.57 | 64.65 | 64.82 | met | extracted | op_core |
 | servo_chop | ≥ -16.2, ≤ -5.4 | mV | -12.47 | -12.47 | -12.47 | met | extracted | servo_chop |
 | servo_corner_lo | ≥ 0.35 | Hz | 0.4804 | 0.5395 | 0.5747 | met | extracted | loop_servo |
 | servo_corner_hi | ≤ 0.75 | Hz | 0.4914 | 0.553 | 0.5863 | met | extracted | loop_servo |
-| servo_recover | ≤ 8 | s | 2.95 | 5.814 | 5.814 | met | extracted | servo_recover |
-| cmrr_slow | ≥ 80 | dB | 82.56 | – | 113.8 (20 values) | met | extracted | cmrr |
+| servo_recover | ≤ 8 | s | 2.95 | 5.816 | 5.816 | met | extracted | servo_recover |
+| cmrr_slow | ≥ 80 | dB | 81.11 | – | 120.6 (20 values) | met | extracted | cmrr |
 | pm_gm2 | ≥ 45 | deg | 59.16 | 59.16 | 69.1 | met | schematic | loop_gm2 |
 | pm_gm1_cmfb | ≥ 45 | deg | 72.59 | 72.95 | 76.61 | met | schematic | loop_g1cm |
 | servo_noise | ≤ 10 | nV/rtHz | 34.24 | 39.77 | 46.41 | **missed** | schematic | servo_noise |
 | servo_hold_cm | ≤ 50 | mV | 0.2114 | 0.2297 | 0.2297 | met | extracted | servo_hold_cm |
-| servo_reenable | ≤ 1 | mV | 0.5412 | 0.5625 | 0.596 | met | extracted | servo_reenable |
 | pm_gm1_keep | ≥ 45 | deg | 80.36 | 80.72 | 81.45 | met | schematic | loop_g1cm |
-| servo_noise_offset | ≤ 20 | nV/rtHz | 384.2 | 426.3 | 571.7 | **missed** | schematic | servo_noise |
-| servo_gout | ≤ 0.1 | uS | 0.3372 | 0.3372 | 1.706 | **missed** | schematic | servo_noise |
+| servo_noise_offset | ≤ 20 | nV/rtHz | 384.2 | 426.3 | 571.8 | **missed** | schematic | servo_noise |
+| servo_gout | ≤ 0.1 | uS | 0.334 | 0.334 | 1.712 | **missed** | schematic | servo_noise |
 | op_margin_servo | ≥ 50 | mV | 50.83 | 312.3 | 603.2 | met | schematic | servo_noise |
-| noise_band | ≤ 0.6 | uV | 0.5605 | 0.5634 | 0.5811 | met | model and extracted | model |
-| clkgen_srf_width_min | ≥ 9 | us | 11.58 | 12.46 | 13.24 | met | schematic | clkgen |
-| clkgen_srf_width_max | ≤ 16 | us | 11.66 | 12.49 | 13.28 | met | schematic | clkgen |
-| clkgen_lead | ≥ 100 | ns | 185.7 | 208.1 | 211.3 | met | schematic | clkgen |
-| clkgen_gap_min | ≥ 50 | ns | 218.8 | 223.6 | 240.8 | met | schematic | clkgen |
-| clkgen_gap_max | ≤ 1000 | ns | 224.4 | 254.6 | 276.8 | met | schematic | clkgen |
+| noise_band | ≤ 0.6 | uV | 0.563 | 0.5644 | 0.5817 | met | model and extracted | model |
+| clkgen_srf_width_min | ≥ 9 | us | 11.6 | 12.47 | 13.24 | met | schematic | clkgen |
+| clkgen_srf_width_max | ≤ 16 | us | 11.67 | 12.5 | 13.28 | met | schematic | clkgen |
+| clkgen_lead | ≥ 100 | ns | 190.1 | 222.1 | 228.9 | met | schematic | clkgen |
+| clkgen_gap_min | ≥ 50 | ns | 205.1 | 223.7 | 237.5 | met | schematic | clkgen |
+| clkgen_gap_max | ≤ 1000 | ns | 224.5 | 251.7 | 276.2 | met | schematic | clkgen |
 | clkgen_edges | ≤ 0 | count | 0 | 0 | 0 | met | schematic | clkgen |
 <!-- end of figure table -->
 
-The drawn core alone (signoff/ina_core.toml, the same run): DRC clean in KLayout's and Magic's decks, LVS matched,
-area 120,490 µm² (542.8 × 222.0 µm), and its row core_gain (the .ac gain at the middle tap on the extraction)
-10.017 / 10.042 / 10.006 at tt / slow / fast.
+The drawn cells pass their own configurations in the same run (SIGNOFF PASS each; "Drawn cells" below).
 
-One row is missed in this run: the servo's in-band noise (servo_noise, 355–465 nV/√Hz at 10 Hz) is far above its
-own 10 nV/√Hz row and stands in signoff/pending with its three recorded attempts (doc/failures.md). The two stretch
-rows, noise_stretch and cmrr_chopped, are missed too; they gate nothing. The flow's fast corner is timed with the
+Six rows are missed in this run, and each stands in signoff/pending with its reason: servo_noise,
+servo_noise_offset and servo_gout (the servo's in-band noise and output conductance), and modes_spike,
+gain_offset_shift and buf_margin at slow (the core's headroom at slow). The two stretch rows, noise_stretch and
+cmrr_chopped, are missed too; they gate nothing. The flow's fast corner is timed with the
 kit's fast Liberty at 1.95 V, 30 mV below the fast corner's supply, and the 5 % derate is taken to cover the
 difference.
 

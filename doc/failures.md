@@ -308,6 +308,10 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   with status 1 if a replica does not answer; tests/test_block_benches.py checks the replicas' sizes against
   ip/srf_buf.sp. With the extracted buffer: 93.5 / 12.9 / 75.2 mV (tt / slow / fast, `signoff sim`).
 
+- **modes ran past its 30-minute time-out at slow** in a `signoff sim` run beside a loaded clean-clone CI, once the
+  signal path's cells were their extractions (17.5–22.3 min a corner in the CI of fee65f2). Its time-out was below
+  three times its slowest recorded wall time; modes now has 70 minutes, startup 30 and servo_supply 40.
+
 ## Benches and tools
 
 - **Newton in ngspice took ~9 iterations a time point and 20–40 ms a point on the whole channel** (the Sparse solver);
