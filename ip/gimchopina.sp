@@ -2,7 +2,7 @@
 .include "tap_wires.sp"
 .subckt gimchopina VDD VSS INP INN OUTP OUTN CSP CSN IBIAS CLK8K RST_N CHOP_EN SERVO_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-* input chopper (its own leaf, NMOS 8/0.15 for ~1 kOhm at slow; sizes and reasons in ip/chopper_in.sp)
+* input chopper (its own leaf, NMOS 8/0.15 in two fingers, 1.2 kOhm at slow; sizes and reasons in ip/chopper_in.sp)
 XCHI INP INN GP GN P1 P1B P2 P2B VDD VSS chopper_in
 * core; the voltage-feedback drains FPD/FND join the string ends FP/FN here (the loop-break port pair)
 XCORE GP GN SP SN FP FN FP FN
