@@ -54,6 +54,10 @@ XMN2C OUT NC NO VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * MN2C: output cascode, as MN1C; OUT down to ~0.7 V
 * --- output capacitor for the switch-off case
 XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-* CC: 3.2 pF MIM: while SRF holds, the 10 pF is cut off and the buffer drives only the switch and the gate of M2;
-*     with 0.8 pF the held phase margin was 41 deg at slow (loop_buf), 3.2 pF gives >= 61 deg in every case
+* CC: 3.2 pF MIM: while SRF holds, the 10 pF is cut off and the buffer drives only the switch, CC and the gate of M2,
+*     so CC sets the held crossover (~0.7 MHz)
+* --- input capacitor
+XCIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* CIN: 3.2 pF MIM: IN sits behind trim_tap's five series switches (tens of kOhm), so near the held crossover the gate
+*      of M1 would follow the tail through its Cgs; CIN holds it to the tap there
 .ends srf_buf

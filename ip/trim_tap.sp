@@ -1,15 +1,17 @@
 * trim_tap: 5-bit selector of one gain-string tap per side (written out by tools/gen_trim_tap.py; edit that script).
 * A binary tree of PMOS two-way muxes: level k is steered by TRIM[k]; TRIM = 0 selects tap 0 (lowest gain),
-* 31 selects tap 31 (highest gain). The selected tap drives only a buffer gate, so no signal current flows
-* through the switches and their on-resistance (tens of % over corners) cannot move the gain (architecture, Trim).
+* 31 selects tap 31 (highest gain). The selected tap drives only srf_buf's input (a gate and a capacitor), so no
+* signal current flows through the switches and their on-resistance (tens of % over corners) cannot move the gain
+* (architecture, Trim).
 
 * one two-way mux: S=0 passes A, S=1 passes B, with one PMOS each (0.84/0.15). The taps sit at 0.95-1.40 V over
 * the corners and the signal, so a PMOS with its gate at VSS keeps an estimated 0.35-0.5 V over its threshold (body
 * effect included), where an NMOS at VDD has 0.35 V of Vgs at slow. Dropping the NMOS halves of the former
 * transmission gates halved the tree's devices and a quarter of every chopped simulation's CPU, but they did help:
 * modes_spike at slow reads 159 uV with this tree and 107 uV with the former one (doc/failures.md, pending).
-* Five in series are an estimated 40-60 kOhm into a ~0.1 pF buffer gate (tau ~6 ns, inside the 9 us hold); an off
-* device has its gate 0.2-0.9 V above both ends. The two share Y's diffusion, so each has half of it (as, ps).
+* Five in series are an estimated 40-60 kOhm into srf_buf's input, its 3.2 pF CIN beside a gate of a few pF (tau an
+* estimated 0.2-0.3 us, inside the 9 us hold); an off device has its gate 0.2-0.9 V above both ends. The two share
+* Y's diffusion, so each has half of it (as, ps).
 .subckt trim_tap_mux2 A B Y S SB VDD VSS
 XPA A S  Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13 $ passes A while S is low
 XPB B SB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13 $ passes B while SB is low

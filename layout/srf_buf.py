@@ -42,7 +42,7 @@ def interleave(block, x0, first, second, size, well=True):
 
 
 def input_pair(block):
-    """The pair, then the resistor and the output capacitor beside it, all level at the top for short pins."""
+    """The pair, then the resistor and both capacitors beside it, all level at the top for short pins."""
     pair = Block(block.layout, "pair_devices")
     x = interleave(pair, 0.0, "XM1", "XM2", 2)
     rest = Block(block.layout, "pair_passives")
@@ -75,8 +75,9 @@ def passives(block, x0):
     a, b, _ = res["nodes"]
     resistors = Block(block.layout, "resistor")
     x = resistor(resistors, x0 + 1.0, res["params"]["w"], res["params"]["l"], a, b) + 0.6
-    cap = DEVICES["XCC"]
-    mim(block, x + 2.0, cap["params"]["w"], cap["params"]["l"], cap["nodes"][0], cap["nodes"][1])
+    for name in ("XCC", "XCIN"):
+        cap = DEVICES[name]
+        x = mim(block, x + 2.0, cap["params"]["w"], cap["params"]["l"], cap["nodes"][0], cap["nodes"][1])
     lift(block, resistors, block.cell.dbbox().top)
 
 

@@ -5,6 +5,9 @@
 * source VZ (+ on the string side) and a shunt current source IZ into the string side, each split +-1/2 with
 * sign pol on the minus side (pol = -1 differential, +1 common mode). With vz = iz = 0 they are plain wires.
 * The including deck defines: .param vz iz pol trim_code vos_e (electrode offset), and the .ac magnitudes vin_dm vin_cm.
+* XBUFP's feedback wire carries loop_buf's injection pair, a series source VBZ and a shunt source IBZ into FB (plain
+* wires at buf_vz = buf_iz = 0); srf_hold = 1 holds the spike-removal switches.
+.param buf_vz=0 buf_iz=0 srf_hold=0
 VDD vdd 0 {vdd}
 VBIAS vbias 0 {vdd}
 IBIAS vbias ibias {ibias}
@@ -19,7 +22,7 @@ VP1 p1 0 {vdd}
 VP1B p1b 0 0
 VP2 p2 0 0
 VP2B p2b 0 {vdd}
-VSRF srf 0 0
+VSRF srf 0 {srf_hold*vdd}
 .param tb0={trim_code-2*floor(trim_code/2)}
 .param tb1={floor(trim_code/2)-2*floor(trim_code/4)}
 .param tb2={floor(trim_code/4)-2*floor(trim_code/8)}
@@ -46,7 +49,9 @@ XTRIM tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16
 XTW tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31
 + 0 tap_wires
-XBUFP top bop bop ibbp vdd 0 srf_buf
+XBUFP top bfp bop ibbp vdd 0 srf_buf
+VBZ bfp bop dc 0 ac {buf_vz}
+IBZ 0 bfp dc 0 ac {buf_iz}
 XBUFN ton bon bon ibbn vdd 0 srf_buf
 XCHD bop bon dp dn p1 p1b p2 p2b vdd 0 chopper
 XSWP dp outp srf vdd 0 srf_sw

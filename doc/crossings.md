@@ -29,10 +29,10 @@ over electrode offsets of 0 and +-50 mV. The clkgen cell gives the shortest and 
 | bench (figure, limit) | x_ss_hv_cold | x_ss_lv_hot | x_ff_lv_hot | x_ff_rc_high | x_ss_rc_low |
 |---|---|---|---|---|---|
 | noise (vn, <= 40 nV/rtHz) | 30.8 | 35.0 | 34.4 | 34.6 | 31.2 |
-| loop_core (pm, >= 45 deg) | 79.5 | 80.8 | 82.2 | 80.0 | 81.9 |
-| loop_cmfb (pm, >= 45 deg) | 54.8 | 58.6 | 56.0 | 53.5 | 53.3 |
+| loop_core (pm, >= 45 deg) | 71.2 | 73.4 | 75.1 | 71.8 | 74.5 |
+| loop_cmfb (pm, >= 45 deg) | 58.7 | 61.8 | 56.9 | 59.5 | 55.8 |
 | op_core (op_margin, >= 50 mV) | 63.7 | 69.1 | 75.7 | **16.8 MISS** | **45.9 MISS** (39.1 before the pair change) |
-| loop_buf (pm, >= 45 deg) | 65.6 | 65.1 | 65.8 | 70.9 | 57.6 |
+| loop_buf (pm, >= 45 deg) | 59.3 | 61.0 | 61.5 | 66.5 | 52.8 |
 | loop_g1cm (pm, >= 45 deg) | 87.9 | 88.0 | 87.8 | 87.8 | 88.2 |
 | loop_gm2 (pm, >= 45 deg) | 69.8 | 71.3 | 68.9 | 71.0 | 70.0 |
 | loop_servo (pm >= 45 deg, fu 0.35 to 0.75 Hz) | 90.1, 0.534-0.550 | 90.1, 0.439-0.463 | 90.1, 0.441-0.471 | 90.1, 0.445-0.464 | 90.0, 0.520-0.544 |
@@ -67,4 +67,6 @@ and cmrr_slow, 20 samples) and does not stand in for them. signoff also printed 
 
 The rows above were run on commit 2efe1f4. The CMFB pair change was then checked with op_core at x_ss_rc_low and
 with loop_cmfb and cmrr (20 samples) at the locked corners, and the clkgen row was rerun with the 50 ns step at all
-five crossings. The other benches were not rerun after that change.
+five crossings. The other benches were not rerun after that change, except loop_core, loop_cmfb and loop_buf,
+whose rows above come from a later run with the signal path's cells extracted, srf_buf's 3.2 pF input capacitor
+in place and loop_buf driving the buffer from trim_tap in the static channel.

@@ -20,8 +20,10 @@ The supply is 1.62 to 1.98 V and the temperature range 0 to 70 °C. The input co
   its source, with a Vds-holding device above its drain, a cascoded NMOS tail, and an NMOS voltage-feedback device
   that sinks the string current. An internal common-mode loop senses the RL1 centre tap.
 - trim_tap selects one of 32 taps per side through a five-level tree of PMOS switches (the taps sit at 0.95–1.40 V,
-  where a PMOS with its gate at ground conducts at every corner). The selected tap drives only a buffer gate, so
-  the switches carry no signal current and their resistance does not move the gain.
+  where a PMOS with its gate at ground conducts at every corner). The selected tap drives only the buffer's input,
+  a gate and a 3.2 pF capacitor, so the switches carry no signal current and their resistance does not move the
+  gain. The capacitor holds the buffer's gate to the tap near the buffer's crossover, which the switches alone
+  would not.
 - Two folded-cascode buffers (srf_buf) drive the demodulator. They sit inside the chopper pair, so their offset
   and flicker noise are chopped away.
 - The sample switches (srf_sw) open for about 12.5 µs after each CLK8K rising edge (the SRF pulse, 10 % of the
@@ -242,11 +244,11 @@ benches simulate these extractions, their fingers merged by tools/merge_fingers.
 | chopper_in | 21.4 × 22.2 | 475 | chopper_in_ron 1,174 Ω at slow (vcm 0.7 V) | ≤ 2,000 Ω |
 | chopper | 21.4 × 17.2 | 368 | chopper_ron 4,845 Ω at slow (1.25 V) | ≤ 10 kΩ |
 | trim_tap | 233.9 × 46.1 | 10,774 | trim_tap_codes, wrong codes over all 32 | 0 (0 at every corner) |
-| srf_buf | 194.7 × 84.3 | 16,416 | buf_gain_error 0.011 % at slow | ≤ 0.1 % |
+| srf_buf | 236.9 × 84.3 | 19,973 | buf_gain_error 0.011 % at slow | ≤ 0.1 % |
 | srf_sw | 43.9 × 40.5 | 1,776 | sw_droop 8.9 µV at fast over a 12.5 µs hold | ≤ 20 µV |
 
 The channel holds two srf_buf and two srf_sw, and chopper twice (the demodulator and the feedback chopper), so the
-drawn signal path comes to about 168,900 µm² before the wiring between the cells. The figures are from `signoff
+drawn signal path comes to about 176,000 µm² before the wiring between the cells. The figures are from `signoff
 run` of each configuration on the tree of the CI run named above.
 
 ## Block ports

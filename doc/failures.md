@@ -244,6 +244,20 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   comparable to the load on OUT. The bench now uses double injection (Middlebrook), as loop_core does.
 - The input chopper's Ron was ~4.8 kΩ a switch at slow (noise 12 nV/√Hz): at 0.7 V and 1.62 V, 0 °C, the PMOS is
   off and the NMOS has ~0.1 V of overdrive after body effect. Fix: NMOS W = 8 µm (noise row at slow 36.9 → 35.0).
+- **Held phase margin 42° at slow once loop_buf drove srf_buf as the top level does.** loop_buf had driven the
+  buffer's IN from an ideal source and read pm_buffer 56.3 / 60.1 / 63.6° (slow / tt / fast). With IN on TOP of the
+  static channel (trim_tap at the typical code, the core and tap wires behind it) the held cases read 42.5 / 47.6 /
+  51.7°, so pm_buffer failed at slow (`signoff sim` of loop_buf, drawn cells extracted). Cause: IN sits behind
+  trim_tap's five series PMOS (an estimated 40–60 kΩ), so near the held crossover (~0.7 MHz) the tap no longer holds
+  the gate of M1, which follows the tail through its Cgs. The same deck with 1 F from IN to ground read 56.3° at slow.
+  Trials at slow on the extracted cells (scratch copies of the loop_buf run, held worst): CC doubled to 6.4 pF, 53.7°
+  (the crossover falls to 0.48 MHz); a MIM from IN to ground of 1, 2, 3.2 and 5 pF, 50.9, 55.6, 57.4 and 58.0°. Fix:
+  CIN, 3.2 pF at srf_buf's IN (a second 40 × 40 µm plate; the cell grows from 194.7 to 236.9 µm wide). pm_buffer held
+  60.4 / 57.5 / 62.9° and tracking 82.9 / 80.6 / 84.5° (tt / slow / fast), 52.8–66.5° held at the five crossings. The
+  string's selected tap now carries CIN behind the tree: pm_core 72.5 / 70.7 / 75.2° (76.7° at slow without CIN) and
+  pm_cmfb 57.4 / 56.5 / 58.2° (49.2° at slow without CIN), and the noise row is unchanged (31.84 / 31.25 nV/√Hz at tt
+  / slow). With CIN, modes at slow reads modes_spike 103.0 µV (104.0 before) and modes_step 46.1
+  µV, and offset at slow 0.09 and 0.18 µV on two samples.
 
 ## trim_tap and the mode changes
 
