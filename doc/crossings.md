@@ -68,5 +68,5 @@ and cmrr_slow, 20 samples) and does not stand in for them. signoff also printed 
 The rows above were run on commit 2efe1f4. The CMFB pair change was then checked with op_core at x_ss_rc_low and
 with loop_cmfb and cmrr (20 samples) at the locked corners, and the clkgen row was rerun with the 50 ns step at all
 five crossings. The other benches were not rerun after that change, except loop_core, loop_cmfb and loop_buf,
-whose rows above come from a later run with the signal path's cells extracted, srf_buf's 3.2 pF input capacitor
+whose rows above come from `signoff sim` on commit 92c0115, with the signal path's cells extracted, srf_buf's 3.2 pF input capacitor
 in place and loop_buf driving the buffer from trim_tap in the static channel.

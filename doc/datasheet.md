@@ -25,7 +25,9 @@ The supply is 1.62 to 1.98 V and the temperature range 0 to 70 °C. The input co
   gain. The capacitor holds the buffer's gate to the tap near the buffer's crossover, which the switches alone
   would not.
 - Two folded-cascode buffers (srf_buf) drive the demodulator. They sit inside the chopper pair, so their offset
-  and flicker noise are chopped away.
+  and flicker noise are chopped away. The offsets of the core and of servo_gm2 leave the demodulator as a square
+  wave at the 4 kHz chopping rate (the chopping ripple), which nothing in the macro filters, so the next stage
+  must filter it.
 - The sample switches (srf_sw) open for about 12.5 µs after each CLK8K rising edge (the SRF pulse, 10 % of the
   time) and hold the outputs on a 2 pF MIM plus the 10 pF load while the chopper edges settle.
 - The servo integrates OUTP − OUTN with servo_gm1 into the off-chip capacitor C_S on CSP and CSN. servo_gm2 turns
@@ -201,6 +203,10 @@ gain_offset_shift and buf_margin at slow (the core's headroom at slow). The two 
 cmrr_chopped, are missed too; they gate nothing. The flow's fast corner is timed with the
 kit's fast Liberty at 1.95 V, 30 mV below the fast corner's supply, and the 5 % derate is taken to cover the
 difference.
+
+The CMRR rows are taken with no electrode offset. With electrode offset held by the servo, servo_gm2's output
+conductance (row servo_gout, missed) turns input common mode into a differential current that chopping does not
+remove, and the running channel's 50 Hz CMRR then fails 80 dB at slow with +50 mV.
 
 ## Curves
 
