@@ -69,6 +69,32 @@ def _lines(path):
         return stream.read().splitlines()
 
 
+def _netlist_parts(lines):
+    """A netlist as its subcircuits in name order and its other lines in file order, comments left out.
+
+    The sign-off tool writes a deck's cells in the order of the deck's first instances and a command bench's in the
+    order of its cell list, so the same cells can come in another order.
+    """
+    blocks, other, block = [], [], None
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        word = text.split()[0].lower()
+        if word == ".subckt":
+            block = [text]
+        elif block is not None:
+            block.append(text)
+            if word == ".ends":
+                blocks.append(tuple(block))
+                block = None
+        else:
+            other.append(text)
+    if block is not None:
+        raise ValueError("a .subckt without its .ends")
+    return sorted(blocks), other
+
+
 def channel_bench_record(folder, corner, header, netlist):
     """The record of bench channel at this corner in the same sign-off run, or None.
 
@@ -84,13 +110,13 @@ def channel_bench_record(folder, corner, header, netlist):
     try:
         if not any(re.match(r"gain = \S", line) for line in _lines(os.path.join(other, "post.log"))):
             return None
-        # first lines name the bench or the run; the rest must be the same text
-        if _lines(os.path.join(other, "cells.spice"))[1:] != _lines(netlist)[1:]:
+        # the same subcircuits, in any order; first lines name the bench or the run
+        if _netlist_parts(_lines(os.path.join(other, "cells.spice"))) != _netlist_parts(_lines(netlist)):
             return None
         head = _lines(header)[1:]
         if not head or _lines(os.path.join(other, "run.sp"))[1:1 + len(head)] != head:
             return None
-    except OSError:
+    except (OSError, ValueError):
         return None
     raw = os.path.join(other, "channel.raw")
     return raw if os.path.exists(raw) else None

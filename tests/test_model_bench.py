@@ -7,7 +7,8 @@ from model.bench import channel_bench_record
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = ["* tt", ".param MC_MM_SWITCH=0", ".include /kit/models.spice", ".option seed=1", ".temp 27",
           ".param vdd=1.8"]
-CELLS = [".subckt ina_core A B", "R1 A B 1k", ".ends ina_core"]
+CELLS = [".subckt ina_core A B", "R1 A B 1k", ".ends ina_core", "* chopper", ".subckt chopper A B",
+         "R1 A B 2k", ".ends chopper"]
 
 
 def condition_lines(path):
@@ -52,11 +53,17 @@ def test_a_finished_channel_run_of_the_same_netlist_is_shared(tmp_path):
     assert found and found.endswith(os.path.join("channel", "tt", "channel.raw"))
 
 
+def test_the_same_cells_in_another_order_are_shared(tmp_path):
+    folder, header, netlist = make_run(tmp_path, cells=CELLS[3:] + CELLS[:3])
+    assert channel_bench_record(folder, "tt", header, netlist)
+
+
 @pytest.mark.parametrize("case", ["running", "failed post", "other netlist", "other header", "no record",
-                                  "other corner"])
+                                  "other corner", "cut netlist", "cell missing"])
 def test_anything_else_is_not_shared(tmp_path, case):
     kwargs = {"running": {"post": None}, "failed post": {"post": "post channel: no raw file\n"},
               "other netlist": {"cells": CELLS[:1] + ["R1 A B 2k"] + CELLS[2:]},
+              "cut netlist": {"cells": CELLS[:-1]}, "cell missing": {"cells": CELLS[:3]},
               "other header": {"head": HEADER[:2] + [".include /kit/other.spice"] + HEADER[3:]},
               "no record": {"raw": False}, "other corner": {"corner": "slow"}}[case]
     folder, header, netlist = make_run(tmp_path, **kwargs)

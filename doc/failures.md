@@ -405,3 +405,12 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   servo_reenable), since the sign-off tool starts the own rows' benches in the order of the rows. The chopped
   transients themselves are not made cheaper here. The clean-clone CI of 38dca66 with these changes (and new rows:
   gain_offset, servo_reenable's settle runs, loop_buf's static channel) took 89.2 min, 663 min of CPU: still over 60.
+- **The model bench timed out at tt in the clean-clone CI of f0fa20d** ("had not finished after 40 minutes"; rows
+  model_agreement and noise_band gave no value there). It never read the channel bench's record: it compared the two
+  netlists line by line, and the sign-off tool writes a deck's cells in the order of its first instances (chopper_in,
+  ina_core, ..., chopper) and a command bench's in the order of its cell list (chopper_in, chopper, ina_core, ...), so
+  every corner simulated its own 27 ms of chopped channel (channel_record_shared = 0 at all three; 34-35 min at slow
+  and fast on the loaded machine, over 40 at tt). Fix: model/bench.py compares the netlists as their subcircuits in
+  any order (tests/test_model_bench.py, cells swapped), which finds the channel records of that run at all three
+  corners, and the bench has the channel's own 60-minute time-out for a run where the channel's record is not there
+  yet.
