@@ -67,32 +67,31 @@ lists every figure not met yet and every part of the specification not built yet
 
 ## Results
 
-The figures here come from one run: `.ci/run` on a clean clone of commit dc97429 with an empty HOME, which runs the
+The figures here come from one run: `.ci/run` on a clean clone of commit a20e557 with an empty HOME, which runs the
 Python tests, draws and extracts the six drawn cells, and runs `signoff run` on every configuration in signoff/ side
 by side. doc/datasheet.md has the table of every row with its minimum, typical and maximum over the corners, its
 source and this run. In every bench that holds them, the drawn cells are their extractions (capacitance only,
 fingers merged by tools/merge_fingers.py) and the servo, clkgen and bias their schematics.
 
-- gimchopina: spec SIGNOFF OPEN, 44 of 50 items met. The six misses stand in signoff/pending with their reasons:
+- gimchopina: spec SIGNOFF OPEN, 46 of 52 items met. The six misses stand in signoff/pending with their reasons:
   servo_noise (34.2–46.4 nV/√Hz at 10 Hz against 10), servo_noise_offset (384–572 against 20), servo_gout
-  (0.33–1.71 µS against 0.1), modes_spike at slow (104.0 µV against 100; 64.3 µV at the least over the corners),
-  gain_offset_shift at slow (1.34 % against 0.3) and buf_margin at slow (12.9 mV against 50). The channel gain
-  reads 10.010–10.038, servo_range 10.014–10.059 and servo_reenable 0.542–0.559 mV.
+  (0.33–1.71 µS against 0.1), modes_spike at slow (103.0 µV against 100; 71.6 µV at the least over the corners),
+  gain_offset_shift at slow (1.34 % against 0.3) and buf_margin at slow (13.5 mV against 50). The channel gain
+  reads 10.010–10.039, servo_range 10.014–10.068, servo_reenable 0.540–0.613 mV, and srf_buf's phase margin,
+  driven from trim_tap as in the top level, 57.5–62.9° while it holds and 80.6–84.5° while it tracks.
 - ina_core, chopper_in, chopper, trim_tap, srf_buf and srf_sw: SIGNOFF PASS each (DRC in KLayout and Magic, LVS,
   extraction and the cell's own row; doc/datasheet.md, "Drawn cells"). chopper_in's planted layout fault (one
   NMOS gate on the wrong phase strap) is caught by LVS, as is the core's, and the three planted faults of
   gimchopina (feedback-chopper phases swapped, RL1 one unit short, gim_ctrl's shift reversed) are caught.
-- The stretch rows noise_stretch (31.8 nV/√Hz against 28) and cmrr_chopped (95.8 dB against 100) are missed; they
-  gate nothing.
+- The stretch rows noise_stretch (31.8 nV/√Hz against 28) and cmrr_chopped (99.4 dB against 100 on one of five
+  samples) are missed; they gate nothing.
 
-CI time is not met. The run took 120.8 min (841 min of CPU): the spec group of gimchopina 110.7 min and its planted
-faults 9.4 min after it, against the 60 that the
-project keeps to and close to CI's own 120, with other simulations beside it for about 40 min of the run (two
-`signoff sim` checks of modes and gain_offset at slow, and an A/B of the offset bench). Channel took 35.6–38.6 min
-a corner and a cmrr_chop sample 28.4–34.7 min, against 22.8–27.6 and 23.4–25.9 in the CI of fee65f2 (86.4 min in
-all). The A/B, one offset sample at tt on the extracted cells against their schematics side by side, took 6.2
-against 6.0 min, so the extractions cost about 5 %. The own rows' benches start after the locked rows' (servo_range
-at 60.6 min, modes at fast only at 82 min), so they set the end of the run.
+CI time is not met. The run took 112.0 min (787 min of CPU) on an otherwise idle machine: the spec group of
+gimchopina 101.4 min and its planted faults 9.6 min after it, against the 60 that the project keeps to and close
+to CI's own 120. Channel took 36–40 min a corner and a cmrr_chop sample 27–33 min, both starting at once with the
+offset samples; the own rows' benches start after the locked rows' (servo_range and modes at 59 min, servo_range
+at tt taking 43 min), so they set the end of the run. The model bench reads the channel bench's record and
+takes 6–8 min a corner.
 
 `make trim` ran at typical on the tree of commit 8f7e456 (trim_tap's select delay arrived during the run; at a
 fixed code it moves no level): five chopped-channel runs of 9.1–10.0 min each, 47.3 min in

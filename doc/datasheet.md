@@ -42,9 +42,9 @@ input noise passes the servo loop below its corner.
 
 | figure | value | source |
 |---|---|---|
-| input noise floor, mean over 3–5 kHz | 31.8 nV/√Hz (tt), 31.2 to 34.0 over the corners | extracted core, .noise with the choppers held (row noise, CI run of fee65f2) |
-| in-band noise, 0.5–150 Hz (ECG) | 0.56 µV rms (tt), 0.56 to 0.58 over the corners | model, output noise over the band divided by the 40 Hz gain (row noise_band, CI run of fee65f2; the same on 6548ca7's make model-records) |
-| in-band noise, 0.5–100 Hz (EEG) | 0.48 µV rms (tt), 0.48 to 0.49 over the corners | the same |
+| input noise floor, mean over 3–5 kHz | 31.8 nV/√Hz (tt), 31.2 to 34.0 over the corners | extracted core, .noise with the choppers held (row noise, CI run of a20e557) |
+| in-band noise, 0.5–150 Hz (ECG) | 0.56 µV rms (tt), 0.55 to 0.58 over the corners | model, output noise over the band divided by the 40 Hz gain (row noise_band, CI run of a20e557) |
+| in-band noise, 0.5–100 Hz (EEG) | 0.47 µV rms (tt), 0.47 to 0.49 over the corners | the same |
 | in-band noise at ±50 mV of electrode offset, 0.5–150 Hz | 3.2 µV rms (tt) | the same, servo_gm2 at the offset's current |
 | servo noise at 10 Hz, input-referred, Vc = 0 | 34 to 46 nV/√Hz | schematic servo (row servo_noise, missed) |
 | servo noise at 10 Hz at ±50 mV | 380 to 570 nV/√Hz | schematic servo (row servo_noise_offset, missed) |
@@ -137,47 +137,49 @@ only) and the servo, clkgen and bias their schematics, and "schematic" means the
 alone (servo_noise reads the servo's schematic at the extracted channel's levels). Stretch rows gate nothing.
 
 <!-- figure table: written by tools/datasheet_table.py -->
-Run: `.ci/run` on a clean clone of commit dc97429 with an empty HOME (120.8 min with other simulations beside it for about 40 min; SIGNOFF OPEN: modes_spike, gain_offset_shift, buf_margin, servo_noise, servo_noise_offset and servo_gout, all pending). Typ is the tt value (the mean of the samples for a row that takes mismatch samples).
+Run: `.ci/run` on a clean clone of commit a20e557 with an empty HOME (112.0 min on an otherwise idle machine; SIGNOFF OPEN: modes_spike, gain_offset_shift, buf_margin, servo_noise, servo_noise_offset and servo_gout, all pending). Typ is the tt value (the mean of the samples for a row that takes mismatch samples).
 
 | row | limit | unit | min | typ | max | result | source | bench |
 |---|---|---|---|---|---|---|---|---|
 | noise | ≤ 40 | nV/rtHz | 31.25 | 31.84 | 33.97 | met | extracted | noise |
-| gain_error | ≤ 1 | % | 0.09506 | 0.1521 | 0.3815 | met | extracted | channel |
-| offset | ≤ 100 | uV | 0.0354 | 0.6625 | 2.655 (20 values) | met | extracted | offset |
-| cmrr | ≥ 80 | dB | 90.32 | 97.12 | 109.8 (20 values) | met | extracted | cmrr |
-| linearity | ≤ 2 | % | 0.0001174 | – | 0.0001174 | met | extracted | linearity |
+| gain_error | ≤ 1 | % | 0.0962 | 0.1525 | 0.3858 | met | extracted | channel |
+| offset | ≤ 100 | uV | 0.007988 | 0.7441 | 5.648 (20 values) | met | extracted | offset |
+| cmrr | ≥ 80 | dB | 89.03 | 98.32 | 114 (20 values) | met | extracted | cmrr |
+| linearity | ≤ 2 | % | 0.001814 | – | 0.001814 | met | extracted | linearity |
 | channel_gain_tt | ≥ 9.8, ≤ 10.2 | V/V | 10.02 | 10.02 | 10.02 | met | extracted | channel |
 | channel_gain | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.02 | 10.04 | met | extracted | channel |
-| supply | ≤ 40 | uA | 30.48 | 30.48 | 30.48 | met | extracted | channel |
+| supply | ≤ 40 | uA | 30.49 | 30.49 | 30.49 | met | extracted | channel |
 | noise_stretch (stretch) | ≤ 28 | nV/rtHz | 31.84 | 31.84 | 31.84 | **missed** | extracted | noise |
-| cmrr_chopped (stretch) | ≥ 100 | dB | 95.85 | 104.1 | 118 (5 values) | **missed** | extracted | cmrr_chop |
-| pm_core | ≥ 45 | deg | 77.23 | 78.58 | 80.58 | met | extracted | loop_core |
-| pm_cmfb | ≥ 45 | deg | 48.98 | 50.79 | 52.98 | met | extracted | loop_cmfb |
+| cmrr_chopped (stretch) | ≥ 100 | dB | 99.38 | 114.7 | 149 (5 values) | **missed** | extracted | cmrr_chop |
+| pm_core | ≥ 45 | deg | 70.65 | 72.5 | 75.22 | met | extracted | loop_core |
+| pm_cmfb | ≥ 45 | deg | 56.53 | 57.36 | 58.2 | met | extracted | loop_cmfb |
 | pm_servo | ≥ 45 | deg | 90.04 | 90.04 | 90.06 | met | extracted | loop_servo |
-| pm_buffer | ≥ 45 | deg | 56.3 | 60.08 | 63.6 | met | extracted | loop_buf |
-| startup | ≤ 500 | us | 288.6 | 336.7 | 381.9 | met | extracted | startup |
-| model_agreement | ≤ 1 | % | 0.005511 | 0.005511 | 0.04877 | met | model and extracted | model |
-| model_trim | ≤ 1 | % | 0.0066 | 0.1181 | 0.1934 (20 values) | met | extracted | model_trim |
+| pm_buffer | ≥ 45 | deg | 57.48 | 60.4 | 62.92 | met | extracted | loop_buf |
+| startup | ≤ 500 | us | 288.6 | 337.3 | 383.8 | met | extracted | startup |
+| model_agreement | ≤ 1 | % | 0.002098 | 0.005782 | 0.04986 | met | model and extracted | model |
+| model_trim | ≤ 1 | % | 0.0092 | 0.1189 | 0.198 (20 values) | met | extracted | model_trim |
 | logic_bench | ≤ 0 | count | 0 | 0 | 0 | met | Icarus | logic |
 | logic_reset | ≤ 0 | count | 0 | 0 | 0 | met | Icarus | logic |
 | flow_violations | ≤ 0 | count | 0 | 0 | 0 | met | OpenROAD | flow |
 | flow_slack_slow | ≥ 0 | ns | 0.9439 | 0.9439 | 0.9439 | met | OpenROAD | flow |
 | flow_slack_fast | ≥ 0 | ns | 0.2959 | 0.2959 | 0.2959 | met | OpenROAD | flow |
-| servo_range | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.02 | 10.06 | met | extracted | servo_range |
+| servo_range | ≥ 9.5, ≤ 10.5 | V/V | 10.01 | 10.02 | 10.07 | met | extracted | servo_range |
 | modes_edges | ≤ 0 | count | 0 | 0 | 0 | met | extracted | modes |
-| modes_step | ≤ 100 | uV | 34.12 | 34.12 | 46.06 | met | extracted | modes |
-| modes_spike | ≤ 100 | uV | 64.26 | 64.26 | 104 | **missed** | extracted | modes |
-| servo_reenable | ≤ 1 | mV | 0.5419 | 0.5485 | 0.5591 | met | extracted | servo_reenable |
-| supply_offset | ≤ 40 | uA | 38.4 | 38.4 | 38.4 | met | extracted | servo_supply |
+| modes_step | ≤ 100 | uV | 34 | 34 | 46.13 | met | extracted | modes |
+| modes_spike | ≤ 100 | uV | 71.56 | 73.49 | 103 | **missed** | extracted | modes |
+| servo_reenable | ≤ 1 | mV | 0.5398 | 0.5474 | 0.6134 | met | extracted | servo_reenable |
+| supply_offset | ≤ 40 | uA | 38.41 | 38.41 | 38.41 | met | extracted | servo_supply |
 | servo_hold | ≤ 100 | uV | 44.04 | 44.31 | 45.54 | met | extracted | servo_hold |
 | gain_offset_shift | ≤ 0.3 | % | 0.08384 | 0.08384 | 1.341 | **missed** | extracted | gain_offset |
-| buf_margin | ≥ 50 | mV | 12.93 | 93.47 | 93.47 | **missed** | extracted | loop_buf |
+| buf_margin | ≥ 50 | mV | 13.51 | 93.68 | 93.68 | **missed** | extracted | loop_buf |
+| pm_buffer_held | ≥ 45 | deg | 57.48 | 60.4 | 62.92 | met | extracted | loop_buf |
+| pm_buffer_tracking | ≥ 45 | deg | 80.58 | 82.91 | 84.5 | met | extracted | loop_buf |
 | op_margin | ≥ 50 | mV | 51.57 | 64.65 | 64.82 | met | extracted | op_core |
 | servo_chop | ≥ -16.2, ≤ -5.4 | mV | -12.47 | -12.47 | -12.47 | met | extracted | servo_chop |
 | servo_corner_lo | ≥ 0.35 | Hz | 0.4804 | 0.5395 | 0.5747 | met | extracted | loop_servo |
 | servo_corner_hi | ≤ 0.75 | Hz | 0.4914 | 0.553 | 0.5863 | met | extracted | loop_servo |
 | servo_recover | ≤ 8 | s | 2.95 | 5.816 | 5.816 | met | extracted | servo_recover |
-| cmrr_slow | ≥ 80 | dB | 81.11 | – | 120.6 (20 values) | met | extracted | cmrr |
+| cmrr_slow | ≥ 80 | dB | 81.66 | – | 110.1 (20 values) | met | extracted | cmrr |
 | pm_gm2 | ≥ 45 | deg | 59.16 | 59.16 | 69.1 | met | schematic | loop_gm2 |
 | pm_gm1_cmfb | ≥ 45 | deg | 72.59 | 72.95 | 76.61 | met | schematic | loop_g1cm |
 | servo_noise | ≤ 10 | nV/rtHz | 34.24 | 39.77 | 46.41 | **missed** | schematic | servo_noise |
@@ -186,7 +188,7 @@ Run: `.ci/run` on a clean clone of commit dc97429 with an empty HOME (120.8 min 
 | servo_noise_offset | ≤ 20 | nV/rtHz | 384.2 | 426.3 | 571.8 | **missed** | schematic | servo_noise |
 | servo_gout | ≤ 0.1 | uS | 0.334 | 0.334 | 1.712 | **missed** | schematic | servo_noise |
 | op_margin_servo | ≥ 50 | mV | 50.83 | 312.3 | 603.2 | met | schematic | servo_noise |
-| noise_band | ≤ 0.6 | uV | 0.563 | 0.5644 | 0.5817 | met | model and extracted | model |
+| noise_band | ≤ 0.6 | uV | 0.5493 | 0.5554 | 0.5758 | met | model and extracted | model |
 | clkgen_srf_width_min | ≥ 9 | us | 11.6 | 12.47 | 13.24 | met | schematic | clkgen |
 | clkgen_srf_width_max | ≤ 16 | us | 11.67 | 12.5 | 13.28 | met | schematic | clkgen |
 | clkgen_lead | ≥ 100 | ns | 190.1 | 222.1 | 228.9 | met | schematic | clkgen |

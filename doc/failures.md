@@ -258,6 +258,8 @@ showed them; all are from schematic simulations (ngspice 45, kit models) unless 
   pm_cmfb 57.4 / 56.5 / 58.2° (49.2° at slow without CIN), and the noise row is unchanged (31.84 / 31.25 nV/√Hz at tt
   / slow). With CIN, modes at slow reads modes_spike 103.0 µV (104.0 before) and modes_step 46.1
   µV, and offset at slow 0.09 and 0.18 µV on two samples.
+  The clean-clone CI of a20e557 read the same pm_buffer figures and met every row it had met before, among them
+  offset (5.6 µV at most over 20 samples), cmrr (89.0 dB least) and cmrr_slow (81.7 dB least).
 
 ## trim_tap and the mode changes
 
