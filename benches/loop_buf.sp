@@ -143,6 +143,11 @@ foreach side -1 0 1
     end
   end
 end
+* every worst must have taken a case; one left at its start value would read as a pass
+if pmmin > 999 | pmhold > 999 | pmtrack > 999 | mgmin > 0.999
+  echo "loop_buf: a worst kept its start value (pm $&pmmin, held $&pmhold, tracking $&pmtrack, margin $&mgmin V)"
+  quit 1
+end
 echo "pm_deg = $&pmmin"
 echo "ugf_khz = $&ugfmin"
 echo "pm_hold_deg = $&pmhold"

@@ -59,5 +59,7 @@ XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * --- input capacitor
 XCIN IN VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * CIN: 3.2 pF MIM: IN sits behind trim_tap's five series switches (tens of kOhm), so near the held crossover the gate
-*      of M1 would follow the tail through its Cgs; CIN holds it to the tap there
+*      of M1 would follow the tail through its Cgs; CIN holds it to the tap there. Held margin at slow (loop_buf,
+*      extracted cells): none 42.5 deg, 1 pF 50.9, 2 pF 55.6, 3.2 pF 57.4, 5 pF 58.0; 3.2 pF is where it levels
+*      off, and one plate the size of CC's
 .ends srf_buf

@@ -1,8 +1,8 @@
 * trim_tap: 5-bit selector of one gain-string tap per side (written out by tools/gen_trim_tap.py; edit that script).
 * A binary tree of PMOS two-way muxes: level k is steered by TRIM[k]; TRIM = 0 selects tap 0 (lowest gain),
-* 31 selects tap 31 (highest gain). The selected tap drives only srf_buf's input (a gate and a capacitor), so no
-* signal current flows through the switches and their on-resistance (tens of % over corners) cannot move the gain
-* (architecture, Trim).
+* 31 selects tap 31 (highest gain). The selected tap drives only srf_buf's input (a gate and a capacitor), so the
+* switches carry only that load's charging current, settled inside the SRF hold, and their on-resistance (tens of %
+* over corners) cannot move the gain (architecture, Trim).
 
 * one two-way mux: S=0 passes A, S=1 passes B, with one PMOS each (0.84/0.15). The taps sit at 0.95-1.40 V over
 * the corners and the signal, so a PMOS with its gate at VSS keeps an estimated 0.35-0.5 V over its threshold (body

@@ -9,9 +9,9 @@ copies verbatim. Run: python3 tools/gen_trim_tap.py > ip/trim_tap.sp
 HEADER = """\
 * trim_tap: 5-bit selector of one gain-string tap per side (written out by tools/gen_trim_tap.py; edit that script).
 * A binary tree of PMOS two-way muxes: level k is steered by TRIM[k]; TRIM = 0 selects tap 0 (lowest gain),
-* 31 selects tap 31 (highest gain). The selected tap drives only srf_buf's input (a gate and a capacitor), so no
-* signal current flows through the switches and their on-resistance (tens of % over corners) cannot move the gain
-* (architecture, Trim).
+* 31 selects tap 31 (highest gain). The selected tap drives only srf_buf's input (a gate and a capacitor), so the
+* switches carry only that load's charging current, settled inside the SRF hold, and their on-resistance (tens of %
+* over corners) cannot move the gain (architecture, Trim).
 """
 
 SUBCKTS = """\

@@ -21,8 +21,8 @@ The supply is 1.62 to 1.98 V and the temperature range 0 to 70 °C. The input co
   that sinks the string current. An internal common-mode loop senses the RL1 centre tap.
 - trim_tap selects one of 32 taps per side through a five-level tree of PMOS switches (the taps sit at 0.95–1.40 V,
   where a PMOS with its gate at ground conducts at every corner). The selected tap drives only the buffer's input,
-  a gate and a 3.2 pF capacitor, so the switches carry no signal current and their resistance does not move the
-  gain. The capacitor holds the buffer's gate to the tap near the buffer's crossover, which the switches alone
+  a gate and a 3.2 pF capacitor, so the switches carry only that load's charging current, which settles in an
+  estimated 0.2–0.3 µs, well inside the SRF hold, and their resistance does not move the gain. The capacitor holds the buffer's gate to the tap near the buffer's crossover, which the switches alone
   would not.
 - Two folded-cascode buffers (srf_buf) drive the demodulator. They sit inside the chopper pair, so their offset
   and flicker noise are chopped away. The offsets of the core and of servo_gm2 leave the demodulator as a square
